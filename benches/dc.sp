@@ -1,0 +1,107 @@
+gm_cell dc bench
+* written by laura/bench.tcl from designs/gm_cell.sizes
+.param vdd=1.8 code=8
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+
+* supplies, enable, code and common mode
+vvdd vdd 0 {vdd}
+venable enable 0 1
+een en 0 enable 0 {vdd}
+vcode0 code0 0 {vdd*bit0}
+vcode1 code1 0 {vdd*bit1}
+vcode2 code2 0 {vdd*bit2}
+vcode3 code3 0 {vdd*bit3}
+vvcm vcm 0 0.9
+
+* differential input around 0.9 V
+vvid vid 0 0
+einp inp vcm vid 0 0.5
+einn inn vcm vid 0 -0.5
+
+* IREF from a PMOS mirror with its own enable, as in the bias block
+vbias_en bias_en 0 0
+xbias_en bias_on bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
+ibias bias_gate 0 5u
+xbias_ref bias_gate bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
+xbias_out iref bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
+
+* Outputs held at 0.9 V plus and minus vdout through conductances of exp(v(hold)) S.
+* A sweep of vhold down to -16 (0.11 uS, a thousandth of the conductance the CMFB
+* gives the common mode) frees them without the cold start that an open circuit
+* needs. The 200 kOhm bench resistor is across them while vbench is 1.
+vcmout cmout 0 0.9
+vdout dout 0 0
+vhold hold 0 0
+vbench bench 0 0
+bsensep outp holdp i = exp(v(hold)) * (v(outp) - v(holdp))
+bsensen outn holdn i = exp(v(hold)) * (v(outn) - v(holdn))
+vop holdp drivep 0
+von holdn driven 0
+eop drivep cmout dout 0 1
+eon driven cmout dout 0 -1
+bbench outp outn i = v(bench) * (v(outp) - v(outn)) / 200e3
+
+xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
+
+* copies of the six tails, driven at the voltages the cell gives its own
+evbn vbn_copy 0 xdut.xcore.vbn 0 1
+etail1 rd1 0 xdut.xcore.sa1 0 1
+vtail1 rd1 rt1 0
+xtail1_1 rt1 vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
+xtail1_2 rt1 vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
+etail2 rd2 0 xdut.xcore.sa2 0 1
+vtail2 rd2 rt2 0
+xtail2_1 rt2 vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
+xtail2_2 rt2 vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
+etail3 rd3 0 xdut.xcore.sb1 0 1
+vtail3 rd3 rt3 0
+xtail3_1 rt3 vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
+xtail3_2 rt3 vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
+etail4 rd4 0 xdut.xcore.sb2 0 1
+vtail4 rd4 rt4 0
+xtail4_1 rt4 vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
+xtail4_2 rt4 vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
+etail5 rd5 0 xdut.xcore.sc1 0 1
+vtail5 rd5 rt5 0
+xtail5_1 rt5 vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
+etail6 rd6 0 xdut.xcore.sc2 0 1
+vtail6 rd6 rt6 0
+xtail6_1 rt6 vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
+
+.control
+* Gm curve and tail currents, outputs held
+dc vvid -0.6 0.6 0.002
+let iout = i(vop) - i(von)
+let itail1 = i(vtail1)
+let itail2 = i(vtail2)
+let itail3 = i(vtail3)
+let itail4 = i(vtail4)
+let itail5 = i(vtail5)
+let itail6 = i(vtail6)
+set wr_singlescale
+set wr_vecnames
+wrdata dc_sweep.txt iout itail1 itail2 itail3 itail4 itail5 itail6
+
+* output resistance per side, outputs moved 10 mV apart at a fixed common mode
+dc vdout 0 0.01 0.01
+let iout = i(vop) - i(von)
+let rout_kohm = -2 * 0.01 / (iout[1] - iout[0]) / 1e3
+echo "rout_kohm = $&rout_kohm"
+
+* outputs free on the bench resistor
+alter vbench dc = 1
+dc vhold 0 -16 -1
+let vout_cm_V = (v(outp)[16] + v(outn)[16]) / 2
+let idd_uA = -i(vvdd)[16] * 1e6
+echo "vout_cm_V = $&vout_cm_V"
+echo "idd_uA = $&idd_uA"
+
+* EN low with the reference current still on
+alter vhold dc = 0
+alter venable dc = 0
+op
+let viref_pd_V = v(iref)
+echo "viref_pd_V = $&viref_pd_V"
+.endc
+.end

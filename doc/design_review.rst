@@ -1,0 +1,194 @@
+Design review findings
+======================
+
+gm_cell is gm_core, a fully differential SKY130 transconductor, with a 1.2 pF
+MIM load on each output. The table below takes every failing case found in
+the plan to its fix and to the test or run that covers it, as the project
+stands after its first hand-set cell. Rows R1 to R12 are the findings of the
+design review of the LAURA plan, and rows C1 to C3 come from a second reading
+of the plan in which nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - At ss_cold with W/L 10/1 inputs the low-side source drops to 0.07 V at
+       Vid = +-0.25 V, the tail leaves saturation and Gm rises 17 to 23 % at
+       the edge.
+     - high
+     - Sources are raised, and every tail is judged by its simulated current
+       change over +-0.4 V at every corner and at codes 0, 8 and 15. The
+       first cell has W = 40 um input devices (four units of 10/1), PW_REF at
+       the replica source voltage (zero body bias at the centre) and PW_SHIFT
+       about 0.12 V above it.
+     - Covered now. The dc bench prints tail_dI_pct, the largest change of
+       any of the six tail currents over Vid = +-0.4 V, measured on copies of
+       the tails driven at the cell's source and VBN voltages. It runs at all
+       five corners in sign-off. The tails of the first cell move by 2 to 5 %,
+       which does not meet the sizer's 0.5 % rule (the LAURA architecture,
+       Operating point budget). That rule belongs to use case 1 and is
+       pending as laura:miss:tail_current_swing.
+   * - R2
+     - A model that drops the factor 2 under the square root still lands
+       inside the 20 % band on cell Gm, and a K fitted through the same
+       formula cancels the error.
+     - high
+     - K is fitted from drain current and never from gm. The prediction test
+       compares the gm of each input device as well as the cell Gm, within
+       20 % at tt, ss and ff, and the patch must fail on device gm, which it
+       moves by 29 %.
+     - Not built yet. Covered by use case 1 (the model, the fits and the
+       sizer), which is step 2 of the order of work in the LAURA
+       architecture. It is pending as laura:fault:factor_two_dropped and
+       laura:model:gm_prediction.
+   * - R3
+     - With the well held at a fixed voltage, gmb adds to the degeneration
+       and gm/(1 + gm R/2) reads 18 % high (28.5 against 24.1 uA/V).
+     - high
+     - The model uses n gm in the degeneration term and takes the threshold
+       of each device at its own instantaneous VSB.
+     - Not built yet. The model is compared with ngspice in use case 1
+       (step 2) for one degenerated pair, with its body at VSS and with
+       forward bias, at tt, ss and ff, within 5 %.
+   * - R4
+     - With gm R/2 near 5 each pair is already flat to about +-0.5 V, so
+       tying the PW_SHIFT body to the source of M2A hardly moves the range
+       and the planted fault goes unseen.
+     - high
+     - Degeneration depth, shift, centre ratio and inversion level are chosen
+       together by a study, with forward bias limited by its simulated
+       junction current (1 % of the branch current at ff_hot). The design is
+       not weakened to catch the fault. If the fault is not caught, it stays
+       a listed miss with the range given with and without the shift.
+     - Not built yet. The shift study of use case 1 (step 2) and the
+       body_tied_to_source fault, pending as laura:fault:body_tied_to_source.
+   * - R5
+     - With VC fixed and heavy degeneration the code moves Gm by only -8.5 %
+       to +3.3 %, too little to trim the 12 % MIM spread.
+     - high
+     - VC comes from a replica diode (MVC) fed from the DAC, so R follows the
+       code. The first cell uses a low-threshold VC diode, which keeps the
+       degeneration devices near their temperature-independent triode bias
+       and holds gm_center inside 60 to 90 uA/V over the five corners at
+       CODE 8. The price is that gm R is not constant over the codes.
+     - Partly covered. At tt, Gm goes from about 0.57 of its CODE 8 value at
+       CODE 0 to 1.29 at CODE 15. The +-15 % span test over the codes is not
+       written yet and comes with the monotonic Gm-against-code test
+       (step 5).
+   * - R6
+     - A biquad of five gm_cells puts two or three 1.2 pF loads on a node,
+       which caps f0 near 4 MHz, and 1 um PMOS loads cost 7 to 21 % of Q.
+     - high
+     - The transconductor alone is gm_core, used by filters, and gm_cell adds
+       the MIM loads for the specification table. The PMOS loads are 2 um
+       long.
+     - Covered now. The dc bench prints rout_kohm, 1.09 MOhm per side at tt
+       on the schematic (``signoff sim dc --corner tt --schematic``).
+   * - R7
+     - HD3 read on the integrating capacitor is a third of the current HD3,
+       so a cell at -47.6 dB passes as -57.1 dB.
+     - medium
+     - The thd bench prints current-referred figures, with harmonic k
+       weighted by k, and the rows hold those. Voltage figures are printed
+       as information.
+     - Not built yet. Comes with the thd bench (step 3), pending as
+       gm_cell:spec:thd_0p5.
+   * - R8
+     - The 200 kOhm bench resistor on 1.2 pF adds a 100 ns time constant and
+       the 50 mV input overdrives the CMFB, so a cell settling at 1.7 us
+       reads about 2.1 us.
+     - medium
+     - The wake bench uses 10 kOhm across the outputs and Vid = 10 mV. It
+       requires the output common mode within 0.9 V +- 50 mV at the reported
+       time and the final reading within 2 % of the dc bench Gm.
+     - Not built yet. Comes with the wake bench (step 3), pending as
+       gm_cell:spec:wake_up.
+   * - R9
+     - At ss_cold and CODE 0 the DAC's 2.5 uA must charge about 4 pC on VBN,
+       and wake-up takes 2.2 to 2.4 us.
+     - medium
+     - The sizer keeps a wake budget, and VBN gets a start-up boost for a
+       fixed time after EN rises.
+     - Partly built. The cell has the boost, a PMOS pair fed for a time set
+       by a MOS capacitor after EN rises. The wake bench that measures it
+       comes in step 3.
+   * - R10
+     - With EN low and the IREF source on, the opened diode leaves an ideal
+       5 uA source with no path and the pin sits at 108 V.
+     - medium
+     - With EN low, IREF flows through a steering switch into a
+       diode-connected dummy to VSS, and the gate of the DAC diode is pulled
+       to VSS.
+     - Covered now. The dc bench prints viref_pd_V with EN low and the bench
+       mirror still on. The sign-off row iref_path_pd holds it between 0 V
+       and 1.62 V at every corner, and a unit test holds it between 0 V and
+       VDD. It reads 0.67 V at tt and 1.47 V at ss_cold on the schematic.
+   * - R11
+     - At ss_cold a switch passing 0.9 V is in the gigaohm range, so a
+       precharge leaves the loads at their last signal after a short sleep.
+     - low
+     - No precharge is used. The CMFB restores the common mode after EN
+       rises.
+     - Not built yet. The case that enters power-down during a 0.8 Vpp sine,
+       sleeps 20 us and wakes at ss_cold comes with the wake bench (step 3).
+   * - R12
+     - CI with five corners, a 16-code wake bench, 40 Monte Carlo samples
+       and the layout faults may not end within 60 minutes on 2 cores.
+     - risk
+     - Each bench is timed when it is added.
+     - The CI time is quoted in every closing note. It was first measured
+       with this cell.
+   * - C1
+     - At CODE 0 the range falls to about 0.71 of its CODE 8 value and HD3
+       at 0.5 Vpp rises by about 6 dB, yet only wake-up is run over the
+       codes.
+     - high
+     - Range and THD are run at codes 0, 8 and 15 and the worst is reported.
+       The cell is sized for CODE 0, because low codes are normal use (a MIM
+       12 % low needs about CODE 4), and gm_center stays at CODE 8.
+     - The case holds for the plan and for the first cell, whose range at
+       CODE 0 is 0.22 Vpp at tt on the schematic. The project's sign-off row
+       linear_range_codes (range_vpp of at least 0.5 Vpp at CODE 0 and
+       CODE 15) runs at every corner. It is printed but not yet binding,
+       and the miss is listed as laura:miss:linear_range_codes with its
+       figure. It becomes binding once it is met. Sizing for CODE 0 is
+       the job of use case 1. The THD part comes with the thd bench (step 3),
+       which must run at codes 0, 8 and 15.
+   * - C2
+     - The power-down bench disables the IREF mirror of the bias block while
+       the wake bench does not say when it turns on, so the two benches can
+       pass with the reference current in opposite states.
+     - high
+     - The wake bench starts in the power-down state with the mirror
+       disabled, and the mirror is enabled on the same edge as EN. The port
+       table and the sequencer must give the same order.
+     - The wake bench is not built yet. The rule is stated in the README
+       beside the port table and in the reason of the pending row
+       gm_cell:spec:wake_up, which the wake bench will clear.
+   * - C3
+     - Every gm_core has its own CMFB and several outputs share a filter node
+       (at 8 MHz and Q 1.5, C1 = 0.98 pF is driven by gm1 and gm5), so the
+       biquad can oscillate in common mode while .ac f0 and Q still pass.
+     - medium
+     - The CMFB is compensated for shared nodes, and the extracted biquad
+       gets a transient test with a common-mode step.
+     - The biquad is not built yet. The rule is recorded: a transient test
+       of the extracted biquad at the three requested points, with a
+       common-mode step after enable, in which every node settles within
+       0.9 V +- 50 mV. It stands in the reasons of the pending biquad rows
+       (gm_cell:spec:biquad_f0_p1 and the five after it).
+
+Not in the table
+----------------
+
+The design review of the LAURA plan left a few questions open, and they have
+no row above: the stability and start-up of the CMFB loop, the output common
+mode under mismatch beyond the 40-sample row, the VC generator over the codes,
+and layout effects. They are covered by the sign-off rows and, later, by the
+crossings run outside CI.

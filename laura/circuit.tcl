@@ -1,0 +1,235 @@
+# Devices, nets and placement of gm_core and gm_cell, built from a size dict
+namespace eval laura::circuit {
+    variable nfet sky130_fd_pr__nfet_01v8
+    variable nlvt sky130_fd_pr__nfet_01v8_lvt
+    variable pfet sky130_fd_pr__pfet_01v8
+    variable mim sky130_fd_pr__cap_mim_m3_1
+    variable pins {INP INN OUTP OUTN VCM IREF EN CODE[0] CODE[1] CODE[2] CODE[3] VDD VSS}
+    variable regions {
+        shift {kind dnw body VB_SH}
+        ref   {kind dnw body VB_REF}
+        sub   {kind sub body VSS}
+        nwell {kind nwell body VDD}
+    }
+}
+
+proc laura::circuit::mos {sizes group name model d g s b region row col {dummy 0}} {
+    set size [dict get $sizes $group]
+    return [dict create name $name model $model group $group \
+        w [dict get $size w] l [dict get $size l] nf [dict get $size nf] \
+        pins [dict create d $d g $g s $s b $b] \
+        region $region row $row col $col dummy $dummy]
+}
+
+# Common-centroid quad of devices A and B, four units each, with a dummy at
+# every row end: row 1 reads D A B B A D and row 0 reads D B A A B D.
+proc laura::circuit::quad {sizes group dummy_group region body first A B} {
+    set devices {}
+    set order {1 {D A B B A D} 0 {D B A A B D}}
+    set units {A 0 B 0}
+    set dummies 0
+    foreach {row pattern} $order {
+        set col $first
+        foreach slot $pattern {
+            if {$slot eq "D"} {
+                incr dummies
+                set name "MDUM_[dict get $A name]_$dummies"
+                lappend devices [mos $sizes $dummy_group $name $::laura::circuit::nfet \
+                    $body $body $body $body $region $row $col 1]
+            } else {
+                set device [set $slot]
+                dict incr units $slot
+                set name "[dict get $device name]_[dict get $units $slot]"
+                lappend devices [mos $sizes $group $name $::laura::circuit::nfet \
+                    [dict get $device d] [dict get $device g] [dict get $device s] $body \
+                    $region $row $col]
+            }
+            incr col
+        }
+    }
+    return $devices
+}
+
+# One size group as devices: units in parallel, or units in series with their
+# gates tied and the inner nodes named NAME_S1, NAME_S2 and so on
+proc laura::circuit::group {sizes group name model d g s b region row colvar} {
+    upvar 1 $colvar col
+    set size [dict get $sizes $group]
+    set units [expr {[dict exists $size units] ? [dict get $size units] : 1}]
+    set series [expr {[dict exists $size series] ? [dict get $size series] : 1}]
+    set devices {}
+    if {$series > 1} {
+        set top $d
+        for {set index 1} {$index <= $series} {incr index} {
+            set bottom [expr {$index == $series ? $s : "${name}_S$index"}]
+            lappend devices [mos $sizes $group ${name}_$index $model $top $g $bottom $b $region $row $col]
+            set top $bottom
+            incr col
+        }
+        return $devices
+    }
+    if {$units == 1} {
+        lappend devices [mos $sizes $group $name $model $d $g $s $b $region $row $col]
+        incr col
+        return $devices
+    }
+    for {set index 1} {$index <= $units} {incr index} {
+        lappend devices [mos $sizes $group ${name}_$index $model $d $g $s $b $region $row $col]
+        incr col
+    }
+    return $devices
+}
+
+proc laura::circuit::core_devices {sizes} {
+    variable nfet
+    variable nlvt
+    variable pfet
+    set devices {}
+
+    # input quads in PW_SHIFT and PW_REF, replica of the centre pair
+    lappend devices {*}[quad $sizes input input_dummy shift VB_SH 0 \
+        {name M2A d OUTP g INN s SA2} {name M1B d OUTN g INP s SB1}]
+    lappend devices {*}[quad $sizes input input_dummy ref VB_REF 0 \
+        {name M1A d OUTN g INP s SA1} {name M2B d OUTP g INN s SB2}]
+    lappend devices {*}[quad $sizes centre centre_dummy ref VB_REF 6 \
+        {name M1C d OUTN g INP s SC1} {name M2C d OUTP g INN s SC2}]
+    set col 0
+    lappend devices {*}[group $sizes replica MIR $nfet VDD VCM VB_REF VB_REF ref 2 col]
+
+    # tails and bias sinks on VBN
+    set col 0
+    foreach {name group node} {
+        MTA1 tail_a SA1  MTA2 tail_a SA2  MTB1 tail_a SB1  MTB2 tail_a SB2
+        MTC1 tail_c SC1  MTC2 tail_c SC2
+    } {
+        lappend devices {*}[group $sizes $group $name $nfet $node VBN VSS VSS sub 0 col]
+    }
+    set col 0
+    foreach {name group node} {
+        MTR replica_sink VB_REF  MTCM1 cmfb_tail CMT1  MTCM2 cmfb_tail CMT2  MBN vbn_diode VBN
+    } {
+        lappend devices {*}[group $sizes $group $name $nfet $node VBN VSS VSS sub 1 col]
+    }
+
+    # degeneration, VC replica, shift generator, CMFB pairs
+    set col 0
+    foreach {name group d g s} {
+        MRA degen_a SA1 VC SA2
+        MRB degen_a SB1 VC SB2
+        MRC degen_c SC1 VC SC2
+        MBS shift_res VB_SH EN VB_REF
+        MCM1 cmfb_input CMX OUTP CMT1
+        MCM2 cmfb_input CMY VCM CMT1
+        MCM3 cmfb_input CMX OUTN CMT2
+        MCM4 cmfb_input CMY VCM CMT2
+    } {
+        lappend devices {*}[group $sizes $group $name $nfet $d $g $s VSS sub 2 col]
+    }
+
+    # The VC diode is low-threshold so that the degeneration devices run near 0.2 V of
+    # overdrive, where their triode conductance hardly moves with temperature.
+    lappend devices {*}[group $sizes vc_diode MVC $nlvt VC VC VB_REF VSS sub 2 col]
+
+    # binary-weighted DAC: 8 diode units on IREF, 8 fixed units, bits of 1, 2, 4 and 8 units
+    set col 0
+    for {set unit 1} {$unit <= 8} {incr unit} {
+        lappend devices [mos $sizes dac_unit MIREF_$unit $nfet IREF NIREF VSS VSS sub 3 $col]
+        incr col
+    }
+    for {set unit 1} {$unit <= 8} {incr unit} {
+        lappend devices [mos $sizes dac_unit MDF_$unit $nfet NFIX NIREF VSS VSS sub 3 $col]
+        incr col
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        for {set unit 1} {$unit <= (1 << $bit)} {incr unit} {
+            lappend devices [mos $sizes dac_unit MD${bit}_$unit $nfet NB$bit NIREF VSS VSS sub 3 $col]
+            incr col
+        }
+    }
+
+    # DAC output switches, IREF steering, power-down and start-up devices
+    set col 0
+    lappend devices [mos $sizes dac_switch MSWF $nfet PBIAS EN NFIX VSS sub 4 $col]
+    incr col
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend devices [mos $sizes dac_switch MSW$bit $nfet PBIAS CODE\[$bit\] NB$bit VSS sub 4 $col]
+        incr col
+    }
+    foreach {name group d g s} {
+        MSON steer IREF EN NIREF
+        MSOFF steer IREF ENB NDUM
+        MIDUM iref_dummy NDUM NDUM VSS
+        MPDI pulldown NIREF ENB VSS
+        MPDN pulldown VBN ENB VSS
+        MPDC pulldown VC ENB VSS
+        MPDS pulldown VB_SH ENB VSS
+        MPDR pulldown VB_REF ENB VSS
+        MINVN inverter_n ENB EN VSS
+        MDLYR boost_charge_reset DLY ENB VSS
+        MCDLY boost_cap VSS DLY VSS
+    } {
+        lappend devices {*}[group $sizes $group $name $nfet $d $g $s VSS sub 4 col]
+    }
+
+    # PMOS loads and CMFB diodes, the loads split on both sides of the diodes
+    set col 0
+    foreach {name group d g} {
+        ML1 load OUTP CMY
+        MPX cmfb_diode CMX CMX
+        MPY cmfb_diode CMY CMY
+        ML2 load OUTN CMY
+    } {
+        lappend devices {*}[group $sizes $group $name $pfet $d $g VDD VDD nwell 0 col]
+    }
+
+    # PMOS mirrors of the DAC, enable logic and VBN boost
+    set col 0
+    foreach {name group d g s} {
+        MPD pmos_diode PBIAS PBIAS VDD
+        MPN pmos_vbn VBN PBIAS VDD
+        MPV pmos_vc VC PBIAS VDD
+        MPB pmos_shift VB_SH PBIAS VDD
+        MINVP inverter_p ENB EN VDD
+        MPU1 pullup PBIAS EN VDD
+        MPU2 pullup CMY EN VDD
+        MPU3 pullup CMX EN VDD
+        MCHG boost_charge DLY ENB VDD
+        MBST1 boost BST DLY VDD
+        MBST2 boost VBN ENB BST
+    } {
+        lappend devices {*}[group $sizes $group $name $pfet $d $g $s VDD nwell 1 col]
+    }
+    return $devices
+}
+
+proc laura::circuit::build {sizes} {
+    variable pins
+    variable regions
+    variable mim
+
+    set core [dict create pins $pins regions $regions \
+        devices [core_devices $sizes] subcells {}]
+
+    set conns {}
+    foreach pin $pins {
+        lappend conns $pin $pin
+    }
+    set cap [dict get $sizes load_mim]
+    set loads {}
+    foreach {name top col} {XCL1 OUTP 0 XCL2 OUTN 1} {
+        lappend loads [dict create name [string range $name 1 end] model $mim group load_mim \
+            w [dict get $cap w] l [dict get $cap l] nf 1 \
+            pins [dict create c1 $top c2 VSS] region cap row 0 col $col dummy 0]
+    }
+    set cell [dict create pins $pins \
+        regions {cap {kind cap body VSS}} \
+        devices $loads \
+        subcells [list [dict create name XCORE cell gm_core conns $conns]]]
+
+    return [dict create gm_core $core gm_cell $cell]
+}
+
+# Capacitance of one cap_mim_m3_1 in pF at the typical corner
+proc laura::circuit::mim_pF {w l} {
+    return [expr {2e-3 * ($w + 0.15) * ($l + 0.15)}]
+}

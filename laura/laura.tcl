@@ -1,0 +1,13 @@
+# LAURA package loader
+namespace eval laura {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+foreach part {sizes circuit netlist bench layout measure ngspice} {
+    set path [file join [file dirname [info script]] $part.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+
+package provide laura 0.1

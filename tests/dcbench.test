@@ -1,0 +1,89 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set testdir [file dirname [file normalize [info script]]]
+set root [file dirname $testdir]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+set cases [file join $testdir cases]
+lappend auto_path [file join $root laura]
+package require laura
+
+proc bench_text {} {
+    set channel [open [file join $::root benches dc.sp]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The bench with its .control section swapped for an operating point and prints
+proc op_bench {prints} {
+    set text [bench_text]
+    set cut [string first ".control" $text]
+    return "[string range $text 0 $cut-1].control\nop\n[join [lmap p $prints {list print $p}] \n]\n.endc\n.end\n"
+}
+
+proc device {name parameter} {
+    return "@m.xdut.xcore.x$name.msky130_fd_pr__nfet_01v8\[$parameter\]"
+}
+
+# dc bench on one degenerated pair
+set pair [file join $cases pair_standin.spice]
+set pair_run [makeDirectory pair_dc]
+set pair_log [laura::ngspice::run [laura::ngspice::compose [bench_text] tt [list $pair]] $pair_run]
+set pair_figures [laura::measure::figures [file join $pair_run dc_sweep.txt]]
+
+set prints [list [device m1 gm] [device m1 gmbs] [device mr gds] [device mt1_1 gds] \
+    [device mt1_2 gds] [device mt1_1 id] [device mt1_2 id] i(vtail1)]
+set op_log [laura::ngspice::run [laura::ngspice::compose [op_bench $prints] tt [list $pair]] \
+    [makeDirectory pair_op]]
+set op [laura::ngspice::figures $op_log]
+
+test dc-pair-hand {Gm of one pair against gm / (1 + n gm R / 2) from the operating point} -body {
+    set gm [dict get $op [device m1 gm]]
+    set n [expr {1 + [dict get $op [device m1 gmbs]] / $gm}]
+    # each source also sees its tail, half of which counts across the pair
+    set tail [expr {[dict get $op [device mt1_1 gds]] + [dict get $op [device mt1_2 gds]]}]
+    set resistance [expr {1.0 / ([dict get $op [device mr gds]] + $tail / 2)}]
+    set hand [expr {1e6 * $gm / (1 + $n * $gm * $resistance / 2)}]
+    set bench [dict get $pair_figures gm_center_uS]
+    list [expr {abs($bench / $hand - 1) < 0.03}] [expr {$n > 1.05}] [expr {$gm * $resistance / 2 > 0.5}]
+} -result {1 1 1}
+
+test dc-pair-sign {a positive Vid draws current from OUTN, so Gm is positive} -body {
+    expr {[dict get $pair_figures gm_center_uS] > 0}
+} -result 1
+
+test dc-tail-fixture {the stand-in's tail units are tail_a of the committed sizes} -body {
+    set sizes [laura::sizes::read [file join $root designs gm_cell.sizes]]
+    dict get $sizes tail_a
+} -result {w 5    l 2    nf 2  units 2}
+
+test dc-tail-copy {the tail copy carries the current of the tail it copies} -body {
+    set copy [expr {abs([dict get $op i(vtail1)])}]
+    set tail [expr {abs([dict get $op [device mt1_1 id]]) + abs([dict get $op [device mt1_2 id]])}]
+    expr {abs($copy / $tail - 1) < 0.005}
+} -result 1
+
+# dc bench on the gm_cell schematic
+set cell_run [makeDirectory cell_dc]
+set cell_log [laura::ngspice::run [laura::ngspice::compose [bench_text] tt \
+    [list [file join $root cells gm_core.spice] [file join $root cells gm_cell.spice]]] $cell_run]
+set cell_figures [dict merge [laura::ngspice::figures $cell_log] \
+    [laura::measure::figures [file join $cell_run dc_sweep.txt]]]
+
+test dc-cell-figures {the bench prints every figure of the measurement table} -body {
+    lsort [dict keys $cell_figures]
+} -result {gm_center_uS idd_uA range_vpp rout_kohm tail_dI_pct viref_pd_V vout_cm_V}
+
+test dc-iref-path {with EN low IREF keeps a DC path between 0 V and VDD} -body {
+    set value [dict get $cell_figures viref_pd_V]
+    expr {$value > 0 && $value < 1.8}
+} -result 1
+
+test dc-iref-path-check {the test itself refuses a pin at 108 V} -body {
+    set value 108.0
+    expr {$value > 0 && $value < 1.8}
+} -result 0
+
+cleanupTests

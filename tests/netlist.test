@@ -1,0 +1,139 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set testdir [file dirname [file normalize [info script]]]
+file mkdir [file join $testdir .. build tests]
+configure -tmpdir [file join $testdir .. build tests]
+set cases [file join $testdir cases]
+lappend auto_path [file join $testdir .. laura]
+package require laura
+
+set pins {INP INN OUTP OUTN VCM IREF EN CODE[0] CODE[1] CODE[2] CODE[3] VDD VSS}
+
+proc written {sizes_file} {
+    set directory [makeDirectory netlist_[file rootname [file tail $sizes_file]]]
+    set cells [laura::circuit::build [laura::sizes::read $sizes_file]]
+    laura::netlist::write $cells $directory $sizes_file
+    set result {}
+    foreach cell {gm_core gm_cell} {
+        set channel [open [file join $directory $cell.spice]]
+        dict set result $cell [split [read $channel] \n]
+        close $channel
+    }
+    return $result
+}
+
+proc instances {lines} {
+    lsearch -all -inline -regexp $lines {^X}
+}
+
+proc words {line} {
+    regexp -all -inline {\S+} $line
+}
+
+# sizes file errors
+test sizes-missing-file {a missing sizes file stops with its name} -body {
+    laura::sizes::read [file join $cases no_such.sizes]
+} -returnCodes error -match glob -result {sizes file */no_such.sizes not found}
+
+test sizes-missing-group {a missing device group is named} -body {
+    laura::sizes::read [file join $cases sizes_missing_load.sizes]
+} -returnCodes error -match glob -result {*device group load is missing}
+
+test sizes-bad-number {a length that is not a number is named with its group} -body {
+    laura::sizes::read [file join $cases sizes_bad_number.sizes]
+} -returnCodes error -match glob -result {*tail_a l = "two" is not a positive number}
+
+test sizes-unbalanced {an unbalanced brace is not a dict} -body {
+    laura::sizes::read [file join $cases sizes_unbalanced.sizes]
+} -returnCodes error -match glob -result {*is not a Tcl dict*}
+
+test sizes-half-unit {a unit count must be whole} -body {
+    laura::sizes::read [file join $cases sizes_half_unit.sizes]
+} -returnCodes error -match glob -result {*tail_c units = "1.5" is not a whole number*}
+
+# written netlists
+set netlists [written [file join $cases sizes_first.sizes]]
+set core [dict get $netlists gm_core]
+set cell [dict get $netlists gm_cell]
+
+test netlist-generator-line {each netlist names its generator first} -body {
+    list [string match "* gm_core, written by laura/netlist.tcl*" [lindex $core 0]] \
+        [string match "* gm_cell, written by laura/netlist.tcl*" [lindex $cell 0]]
+} -result {1 1}
+
+# 36 input units and dummies, 5 replica units, 15 tail and bias sinks, 4 degeneration,
+# 2 VC diode, 1 shift device, 4 CMFB inputs, 31 DAC units, 5 DAC switches, 2 steering,
+# 8 IREF dummy units, 5 pull-downs, 1 inverter, 2 start-up devices, 12 PMOS loads and
+# CMFB diodes, 10 PMOS mirror units, 1 inverter, 3 pull-ups, 3 start-up devices
+test netlist-core-count {gm_core has every device of the first sizes} -body {
+    llength [instances $core]
+} -result 150
+
+test netlist-core-kinds {device kinds of gm_core} -body {
+    set count [dict create]
+    foreach line [instances $core] {
+        dict incr count [lindex [words $line] 5]
+    }
+    lsort -stride 2 $count
+} -result {sky130_fd_pr__nfet_01v8 119 sky130_fd_pr__nfet_01v8_lvt 2 sky130_fd_pr__pfet_01v8 29}
+
+test netlist-core-pins {the subcircuit line carries the 13 pins in order} -body {
+    lrange [words [lsearch -inline -regexp $core {^\.subckt}]] 2 end
+} -result [list {*}$pins]
+
+test netlist-core-pins-used {every pin of gm_core reaches a device} -body {
+    set missing {}
+    foreach pin $pins {
+        set used 0
+        foreach line [instances $core] {
+            if {$pin in [lrange [words $line] 1 4]} {
+                set used 1
+                break
+            }
+        }
+        if {!$used} {
+            lappend missing $pin
+        }
+    }
+    set missing
+} -result {}
+
+test netlist-no-multiplier {no instance carries m=} -body {
+    lsearch -all -inline -regexp [concat $core $cell] {\sm=}
+} -result {}
+
+test netlist-total-width {w is the total width of all fingers} -body {
+    lsearch -inline -regexp $core {^XMTA1_1 }
+} -result {XMTA1_1 SA1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2}
+
+test netlist-cell {gm_cell holds gm_core and two 1.2 pF loads, top plates on the outputs} -body {
+    set lines [instances $cell]
+    list [llength $lines] [lrange [words [lsearch -inline -regexp $lines {^XCL1 }]] 0 3] \
+        [lrange [words [lsearch -inline -regexp $lines {^XCL2 }]] 0 3] \
+        [lrange [words [lsearch -inline -regexp $lines {^XCORE }]] 1 end]
+} -result [list 3 {XCL1 OUTP VSS sky130_fd_pr__cap_mim_m3_1} \
+    {XCL2 OUTN VSS sky130_fd_pr__cap_mim_m3_1} [list {*}$pins gm_core]]
+
+test netlist-load-value {each load is 1.2 pF within 1 %} -body {
+    set sizes [laura::sizes::read [file join $cases sizes_first.sizes]]
+    set value [laura::circuit::mim_pF [dict get $sizes load_mim w] [dict get $sizes load_mim l]]
+    expr {abs($value - 1.2) < 0.012}
+} -result 1
+
+test netlist-committed {the committed sizes give the committed netlists} -body {
+    set root [file join $testdir ..]
+    set fresh [written [file join $root designs gm_cell.sizes]]
+    set differ {}
+    foreach name {gm_core gm_cell} {
+        set channel [open [file join $root cells $name.spice]]
+        set committed [split [read $channel] \n]
+        close $channel
+        if {[lrange $committed 1 end] ne [lrange [dict get $fresh $name] 1 end]} {
+            lappend differ $name
+        }
+    }
+    set differ
+} -result {}
+
+cleanupTests

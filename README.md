@@ -1,0 +1,53 @@
+# LAURA
+
+LAURA (Linear-range Automated sizer for Unit tRAnsconductors) turns a transconductor specification into a sized, laid-out and signed-off SKY130 cell. Its first cells are `gm_core`, a fully differential Gm cell of three shifted, source-degenerated nfet_01v8 pairs whose input devices sit in two isolated p-wells, and `gm_cell`, which is gm_core with a 1.2 pF MIM integrating load on each output. The cells are meant for the channel filter of a duty-cycled receiver.
+
+LAURA is a Tcl 8.6 package (laura/) with a command-line front end (bin/laura). From one size dict, designs/gm_cell.sizes, it writes the SPICE netlists of both cells (cells/), the testbenches (benches/) and a Magic script per cell that draws its layout (build/layout/). Magic turns those scripts into GDS in build/gds/, which is never committed.
+
+## Quick start
+
+On a fresh machine with the tools listed below:
+
+    make          # netlists, benches and layouts from designs/gm_cell.sizes, then sign-off
+    make test     # the unit tests; the last line reads "N passed, N failed"
+
+`make build` stops after the layouts, and `make lock` copies the locked limits of the specification into signoff/ when they change.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which judges DRC, LVS, RC extraction and every row of the specification on the extracted cells. `make` runs `signoff run signoff/gm_cell.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with the measured figure in the reason, and the cell is not yet released.
+
+signoff/gm_cell.toml includes signoff/gm_cell.limits.toml, an exact copy of the locked limits, and adds the two cells, the dc bench and the project's own rows.
+
+## Cell
+
+| pin | direction | function |
+|---|---|---|
+| INP, INN | in | differential input, 0.9 V common mode |
+| OUTP, OUTN | out | differential output current, 0.9 V common mode |
+| VCM | in | common-mode reference, 0.9 V |
+| IREF | in | 5 uA reference current sunk by the cell |
+| EN | in | high = on, low = power-down |
+| CODE[3:0] | in | tail-current code, 8 after reset |
+| VDD, VSS | supply | 1.8 V, 0 V |
+
+IREF must always have a DC path: with EN low the cell steers it into a dummy diode. In the sleep state the bias block's IREF mirror is off as well, and it is enabled on the same edge as EN. The power-down bench, the wake bench and the enable sequencer all keep that order, so that one sleep state meets both the power-down and the wake-up rows.
+
+The design, its operating point and the figures of the first cell are in doc/. The review findings and how each one is covered are in doc/design_review.rst.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| laura/ | the Tcl package: sizes, circuit, netlist, bench, layout, measure, ngspice |
+| bin/laura | `laura netlist`, `laura benches`, `laura layout`, each with an optional sizes file |
+| designs/ | size dicts; gm_cell.sizes is the one that is built |
+| cells/ | generated SPICE netlists of gm_core and gm_cell |
+| benches/ | generated ngspice testbenches |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | tcltest files, tests/cases (inputs written here) and tests/fixtures (inputs taken from elsewhere) |
+| doc/ | design notes and the design review table |
+
+## Tools
+
+ngspice 45, Magic 8.3 with the sky130A PDK ($PDK_ROOT), netgen and KLayout (used by `signoff`), tclsh 8.6 with tcllib, and `signoff`.
