@@ -30,7 +30,7 @@ of the plan in which nothing was simulated.
      - Covered now. The dc bench prints tail_dI_pct, the largest change of
        any of the six tail currents over Vid = +-0.4 V, measured on copies of
        the tails driven at the cell's source and VBN voltages. It runs at all
-       five corners in sign-off. The tails of the first cell move by 2 to 5 %,
+       five corners in sign-off. The tails of the first cell move by 2.0 to 4.5 %,
        which does not meet the sizer's 0.5 % rule (the LAURA architecture,
        Operating point budget). That rule belongs to use case 1 and is
        pending as laura:miss:tail_current_swing.
@@ -89,7 +89,7 @@ of the plan in which nothing was simulated.
        the MIM loads for the specification table. The PMOS loads are 2 um
        long.
      - Covered now. The dc bench prints rout_kohm, 1.09 MOhm per side at tt
-       on the schematic (``signoff sim dc --corner tt --schematic``).
+       on the extracted cell (``signoff run signoff/gm_cell.toml``).
    * - R7
      - HD3 read on the integrating capacitor is a third of the current HD3,
        so a cell at -47.6 dB passes as -57.1 dB.
@@ -128,7 +128,7 @@ of the plan in which nothing was simulated.
      - Covered now. The dc bench prints viref_pd_V with EN low and the bench
        mirror still on. The sign-off row iref_path_pd holds it between 0 V
        and 1.62 V at every corner, and a unit test holds it between 0 V and
-       VDD. It reads 0.67 V at tt and 1.47 V at ss_cold on the schematic.
+       VDD. It reads 0.67 V at tt and 1.48 V at ss_cold on the extracted cell.
    * - R11
      - At ss_cold a switch passing 0.9 V is in the gigaohm range, so a
        precharge leaves the loads at their last signal after a short sleep.
@@ -153,7 +153,7 @@ of the plan in which nothing was simulated.
        The cell is sized for CODE 0, because low codes are normal use (a MIM
        12 % low needs about CODE 4), and gm_center stays at CODE 8.
      - The case holds for the plan and for the first cell, whose range at
-       CODE 0 is 0.22 Vpp at tt on the schematic. The project's sign-off row
+       CODE 0 is 0.22 Vpp at tt and 0.145 Vpp at ff_cold on the extracted cell. The project's sign-off row
        linear_range_codes (range_vpp of at least 0.5 Vpp at CODE 0 and
        CODE 15) runs at every corner. It is printed but not yet binding,
        and the miss is listed as laura:miss:linear_range_codes with its

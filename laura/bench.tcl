@@ -39,8 +39,10 @@ vcode2 code2 0 {vdd*bit2}
 vcode3 code3 0 {vdd*bit3}
 vvcm vcm 0 0.9
 
-* differential input around 0.9 V
-vvid vid 0 0
+* differential input around 0.9 V, ramped while vramp_on is 1
+vramp ramp 0 pwl(0 -0.6 1.2m 0.6)
+vramp_on ramp_on 0 1
+bvid vid 0 v = v(ramp) * v(ramp_on)
 einp inp vcm vid 0 0.5
 einn inn vcm vid 0 -0.5
 
@@ -52,12 +54,14 @@ xbias_ref bias_gate bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
 xbias_out iref bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
 
 * Outputs held at 0.9 V plus and minus vdout through conductances of exp(v(hold)) S.
-* A sweep of vhold down to -16 (0.11 uS, a thousandth of the conductance the CMFB
+* A ramp of v(hold) down to -16 (0.11 uS, a thousandth of the conductance the CMFB
 * gives the common mode) frees them without the cold start that an open circuit
 * needs. The 200 kOhm bench resistor is across them while vbench is 1.
 vcmout cmout 0 0.9
 vdout dout 0 0
-vhold hold 0 0
+vhold_ramp hold_ramp 0 pwl(0 0 200u -16)
+vhold_on hold_on 0 0
+bhold hold 0 v = v(hold_ramp) * v(hold_on)
 vbench bench 0 0
 bsensep outp holdp i = exp(v(hold)) * (v(outp) - v(holdp))
 bsensen outn holdn i = exp(v(hold)) * (v(outn) - v(holdn))
@@ -74,8 +78,12 @@ evbn vbn_copy 0 xdut.xcore.vbn 0 1
 @REPLICAS@
 
 .control
-* Gm curve and tail currents, outputs held
-dc vvid -0.6 0.6 0.002
+* Gm curve and tail currents, outputs held. The input is ramped by 2 mV per 2 us,
+* slowly enough that no capacitor current counts, because a transient keeps each
+* point's solution for the next one where a dc sweep would start each point cold.
+option interp
+tran 2u 1.2m 0 2u
+let vid = v(vid)
 let iout = i(vop) - i(von)
 let itail1 = i(vtail1)
 let itail2 = i(vtail2)
@@ -83,26 +91,30 @@ let itail3 = i(vtail3)
 let itail4 = i(vtail4)
 let itail5 = i(vtail5)
 let itail6 = i(vtail6)
+setscale vid
 set wr_singlescale
 set wr_vecnames
 wrdata dc_sweep.txt iout itail1 itail2 itail3 itail4 itail5 itail6
 
 * output resistance per side, outputs moved 10 mV apart at a fixed common mode
+alter vramp_on dc = 0
 dc vdout 0 0.01 0.01
 let iout = i(vop) - i(von)
 let rout_kohm = -2 * 0.01 / (iout[1] - iout[0]) / 1e3
 echo "rout_kohm = $&rout_kohm"
 
-* outputs free on the bench resistor
+* outputs freed on the bench resistor
 alter vbench dc = 1
-dc vhold 0 -16 -1
-let vout_cm_V = (v(outp)[16] + v(outn)[16]) / 2
-let idd_uA = -i(vvdd)[16] * 1e6
+alter vhold_on dc = 1
+tran 1u 200u 0 1u
+let last = length(time) - 1
+let vout_cm_V = (v(outp)[last] + v(outn)[last]) / 2
+let idd_uA = -i(vvdd)[last] * 1e6
 echo "vout_cm_V = $&vout_cm_V"
 echo "idd_uA = $&idd_uA"
 
 * EN low with the reference current still on
-alter vhold dc = 0
+alter vhold_on dc = 0
 alter venable dc = 0
 op
 let viref_pd_V = v(iref)

@@ -16,11 +16,11 @@ proc bench_text {} {
     return $text
 }
 
-# The bench with its .control section swapped for an operating point and prints
+# The bench with its .control section swapped for an operating point at Vid = 0 and prints
 proc op_bench {prints} {
     set text [bench_text]
     set cut [string first ".control" $text]
-    return "[string range $text 0 $cut-1].control\nop\n[join [lmap p $prints {list print $p}] \n]\n.endc\n.end\n"
+    return "[string range $text 0 $cut-1].control\nalter vramp_on dc = 0\nop\n[join [lmap p $prints {list print $p}] \n]\n.endc\n.end\n"
 }
 
 proc device {name parameter} {
