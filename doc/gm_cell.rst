@@ -64,9 +64,10 @@ turns it off. The wake bench that times this comes with use case 1's benches.
 Figures
 -------
 
-Each figure below is from one run of ``signoff run signoff/gm_cell.toml`` on
-the extracted gm_cell (parasitics rc), at CODE 8 and the corner's own supply,
-except the supply current, which is held at 1.8 V.
+Each figure below is from one run of ``signoff run signoff/gm_cell.toml`` by
+``.ci/run`` on a clean clone of commit 9b2f592, on the extracted gm_cell
+(parasitics rc), at CODE 8 and the corner's own supply, except the supply
+current, which is held at 1.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -81,14 +82,14 @@ except the supply current, which is held at 1.8 V.
      - 73.2
      - 76.9
      - 65.4
-     - 79.8
+     - 79.9
      - 69.3
    * - range_vpp (at least 0.5)
-     - 0.783
-     - 0.741
+     - 0.789
+     - 0.740
      - 0.874
-     - 0.784
-     - 0.850
+     - 0.778
+     - 0.845
    * - idd_uA at 1.8 V (at most 180)
      - 105.6
      - 101.8
@@ -108,8 +109,8 @@ except the supply current, which is held at 1.8 V.
      - 1122
      - 1163
    * - tail_dI_pct
-     - 2.65
-     - 4.50
+     - 2.66
+     - 4.52
      - 2.41
      - 3.25
      - 1.99
@@ -121,10 +122,25 @@ except the supply current, which is held at 1.8 V.
      - 0.608
    * - range_vpp at CODE 0
      - 0.224
-     - 0.220
-     - 0.800
-     - 0.145
-     - 0.216
+     - 0.210
+     - 0.799
+     - 0.146
+     - 0.221
 
 Over the 40 mismatch samples at tt, vout_cm_V lies between 0.893 and 0.906 V.
-The integrator's DC gain, Gm times rout, is about 80 at tt.
+The integrator's DC gain, Gm times rout, is about 80 at tt. At ss_cold,
+``signoff sim signoff/gm_cell.toml dc --corner ss_cold --samples 0 --at
+code=0,8,15`` gives tail_dI_pct of 3.01, 4.52 and 7.25 % at CODE 0, 8 and 15.
+
+Bench
+-----
+
+The dc bench (benches/dc.sp, written by laura/bench.tcl) ramps Vid from -0.6 V
+to +0.6 V in a transient of 1.2 ms, 2 mV per output point, with the outputs
+held at 0.9 V. The ramp stands in for a dc sweep because the sign-off runs
+ngspice in its HSPICE compatibility mode, in which a dc sweep solves every
+point from a cold start. On the extracted cell that took 60 to 330 s a run,
+and the ramp takes about 5 s. On the schematic at tt both give Gm of
+73.26 uA/V and a range of 0.785 Vpp. The tail currents are read from copies of
+the tails, driven by the cell's own VBN and source voltages, because the
+extracted netlist renames the cell's devices.

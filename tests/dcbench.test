@@ -33,7 +33,7 @@ set pair_run [makeDirectory pair_dc]
 set pair_log [laura::ngspice::run [laura::ngspice::compose [bench_text] tt [list $pair]] $pair_run]
 set pair_figures [laura::measure::figures [file join $pair_run dc_sweep.txt]]
 
-set prints [list [device m1 gm] [device m1 gmbs] [device mr gds] [device mt1_1 gds] \
+set prints [list [device m1 gm] [device m1 gmbs] [device m1 gds] [device mr gds] [device mt1_1 gds] \
     [device mt1_2 gds] [device mt1_1 id] [device mt1_2 id] i(vtail1)]
 set op_log [laura::ngspice::run [laura::ngspice::compose [op_bench $prints] tt [list $pair]] \
     [makeDirectory pair_op]]
@@ -49,6 +49,18 @@ test dc-pair-hand {Gm of one pair against gm / (1 + n gm R / 2) from the operati
     set bench [dict get $pair_figures gm_center_uS]
     list [expr {abs($bench / $hand - 1) < 0.03}] [expr {$n > 1.05}] [expr {$gm * $resistance / 2 > 0.5}]
 } -result {1 1 1}
+
+test dc-pair-rout {output resistance of one side against ro (1 + (gm + gmb) Rs) + Rs} -body {
+    # Moving the outputs apart keeps the middle of MR still, so each source sees
+    # half of MR in parallel with its own tail.
+    set tail [expr {[dict get $op [device mt1_1 gds]] + [dict get $op [device mt1_2 gds]]}]
+    set source [expr {1.0 / (2 * [dict get $op [device mr gds]] + $tail)}]
+    set ro [expr {1.0 / [dict get $op [device m1 gds]]}]
+    set gain [expr {[dict get $op [device m1 gm]] + [dict get $op [device m1 gmbs]]}]
+    set hand [expr {($ro * (1 + $gain * $source) + $source) / 1e3}]
+    set bench [dict get [laura::ngspice::figures $pair_log] rout_kohm]
+    expr {abs($bench / $hand - 1) < 0.05}
+} -result 1
 
 test dc-pair-sign {a positive Vid draws current from OUTN, so Gm is positive} -body {
     expr {[dict get $pair_figures gm_center_uS] > 0}
