@@ -356,8 +356,8 @@ proc laura::layout::emit {cellname} {
 # and met1 to its cut.
 #
 # Every cut becomes a node of the RC extraction, and the well under the strips
-# joins them all, so a row of cuts along each strip gave tens of thousands of
-# resistors on the supplies and body nets. Cuts are kept at most tap_pitch apart.
+# meshes all of them together, so we keep the cuts sparse. Full contact rows gave
+# gm_cell some 50,000 resistors and made every extracted bench crawl.
 proc laura::layout::tap {type x1 y1 x2 y2 {extend 205} {inset 0} {ties {}}} {
     variable tap_pitch
     if {$type eq "p"} {
