@@ -153,7 +153,7 @@ of the plan in which nothing was simulated.
        The cell is sized for CODE 0, because low codes are normal use (a MIM
        12 % low needs about CODE 4), and gm_center stays at CODE 8.
      - The case holds for the plan and for the first cell, whose range at
-       CODE 0 is 0.22 Vpp at tt and 0.145 Vpp at ff_cold on the extracted cell. The project's sign-off row
+       CODE 0 is 0.218 Vpp at tt and 0.150 Vpp at ff_cold on the extracted cell. The project's sign-off row
        linear_range_codes (range_vpp of at least 0.5 Vpp at CODE 0 and
        CODE 15) runs at every corner. It is printed but not yet binding,
        and the miss is listed as laura:miss:linear_range_codes with its

@@ -65,7 +65,7 @@ Figures
 -------
 
 Each figure below is from one run of ``signoff run signoff/gm_cell.toml`` by
-``.ci/run`` on a clean clone of commit 9b2f592, on the extracted gm_cell
+``.ci/run`` on a clean clone of commit 6424f1a, on the extracted gm_cell
 (parasitics rc), at CODE 8 and the corner's own supply, except the supply
 current, which is held at 1.8 V.
 
@@ -80,15 +80,15 @@ current, which is held at 1.8 V.
      - ff_hot
    * - gm_center_uS (60 to 90)
      - 73.2
-     - 76.9
+     - 77.0
      - 65.4
-     - 79.9
+     - 79.8
      - 69.3
    * - range_vpp (at least 0.5)
-     - 0.789
-     - 0.740
-     - 0.874
-     - 0.778
+     - 0.788
+     - 0.735
+     - 0.871
+     - 0.780
      - 0.845
    * - idd_uA at 1.8 V (at most 180)
      - 105.6
@@ -121,14 +121,16 @@ current, which is held at 1.8 V.
      - 0.686
      - 0.608
    * - range_vpp at CODE 0
-     - 0.224
-     - 0.210
-     - 0.799
-     - 0.146
-     - 0.221
+     - 0.218
+     - 0.219
+     - 0.795
+     - 0.150
+     - 0.212
 
 Over the 40 mismatch samples at tt, vout_cm_V lies between 0.893 and 0.906 V.
-The integrator's DC gain, Gm times rout, is about 80 at tt. At ss_cold,
+The integrator's DC gain, Gm times rout, is about 80 at tt. Two CI runs of the
+same layout gave ranges up to 1 % apart (3 % at CODE 0); the cause is not found
+yet. At ss_cold,
 ``signoff sim signoff/gm_cell.toml dc --corner ss_cold --samples 0 --at
 code=0,8,15`` gives tail_dI_pct of 3.01, 4.52 and 7.25 % at CODE 0, 8 and 15.
 
