@@ -90,6 +90,17 @@ proc laura::layout::is_dict {value} {
     return [expr {![catch {dict size $value}]}]
 }
 
+proc laura::layout::require {cellname value name keys} {
+    if {![is_dict $value]} {
+        fail $cellname "$name is not a dict"
+    }
+    foreach key $keys {
+        if {![dict exists $value $key]} {
+            fail $cellname "$name has no $key"
+        }
+    }
+}
+
 proc laura::layout::check {cells cellname} {
     variable models
     variable kinds
@@ -100,14 +111,7 @@ proc laura::layout::check {cells cellname} {
         fail $cellname "the device list has no cell $cellname (it has [dict keys $cells])"
     }
     set cell [dict get $cells $cellname]
-    if {![is_dict $cell]} {
-        fail $cellname "the cell is not a dict"
-    }
-    foreach key {pins regions devices} {
-        if {![dict exists $cell $key]} {
-            fail $cellname "the cell has no $key"
-        }
-    }
+    require $cellname $cell "the cell" {pins regions devices}
     set pins [dict get $cell pins]
     if {[llength $pins] == 0 || [llength [lsort -unique $pins]] != [llength $pins]} {
         fail $cellname "pins must be a list of distinct names"
@@ -253,14 +257,7 @@ proc laura::layout::check {cells cellname} {
         fail $cellname "only one subcell can be placed"
     }
     set sub [lindex $subcells 0]
-    if {![is_dict $sub]} {
-        fail $cellname "the subcell entry is not a dict"
-    }
-    foreach key {name cell conns} {
-        if {![dict exists $sub $key]} {
-            fail $cellname "the subcell has no $key"
-        }
-    }
+    require $cellname $sub "the subcell" {name cell conns}
     set child [dict get $sub cell]
     if {$child eq $cellname} {
         fail $cellname "the cell places itself"
