@@ -23,7 +23,8 @@ proc laura::bench::tail_replicas {sizes} {
 
 proc laura::bench::dc {sizes source} {
     set replicas [tail_replicas $sizes]
-    return [string map [list @SOURCE@ $source @REPLICAS@ $replicas] {gm_cell dc bench
+    set iref [laura::netlist::number [dict get $sizes iref_uA]]
+    return [string map [list @SOURCE@ $source @REPLICAS@ $replicas @IREF@ $iref] {gm_cell dc bench
 * written by laura/bench.tcl from @SOURCE@
 .param vdd=1.8 code=8
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
@@ -49,7 +50,7 @@ einn inn vcm vid 0 -0.5
 * IREF from a PMOS mirror with its own enable, as in the bias block
 vbias_en bias_en 0 0
 xbias_en bias_on bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
-ibias bias_gate 0 5u
+ibias bias_gate 0 @IREF@u
 xbias_ref bias_gate bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
 xbias_out iref bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
 

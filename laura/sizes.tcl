@@ -101,6 +101,13 @@ proc laura::sizes::check {sizes {source sizes}} {
         }
     }
 
+    # The drawn loads must give the load the sizes state, within 1 %
+    set drawn [laura::circuit::mim_pF [dict get $sizes load_mim w] [dict get $sizes load_mim l]]
+    set stated [dict get $sizes load_cap_pF]
+    if {abs($drawn / $stated - 1) > 0.01} {
+        error [format "%s: load_mim gives %.4g pF, not the load_cap_pF of %s" $source $drawn $stated]
+    }
+
     foreach key [dict keys $sizes] {
         if {$key ni [concat $groups $scalars load_mim]} {
             error "$source: unknown key $key"

@@ -52,6 +52,24 @@ test sizes-half-unit {a unit count must be whole} -body {
     laura::sizes::read [file join $cases sizes_half_unit.sizes]
 } -returnCodes error -match glob -result {*tail_c units = "1.5" is not a whole number*}
 
+test sizes-load-just-inside {a stated load 0.8 % below the drawn 1.205 pF is accepted} -body {
+    dict get [laura::sizes::read [file join $cases sizes_load_just_inside.sizes]] load_cap_pF
+} -result 1.196
+
+test sizes-load-just-past {a stated load 1.3 % below the drawn one is refused} -body {
+    laura::sizes::read [file join $cases sizes_load_just_past.sizes]
+} -returnCodes error -match glob -result {*load_mim gives 1.205 pF, not the load_cap_pF of 1.19}
+
+test sizes-load-just-past-high {a stated load 1.03 % above the drawn one is refused} -body {
+    laura::sizes::read [file join $cases sizes_load_just_past_high.sizes]
+} -returnCodes error -match glob -result {*load_mim gives 1.205 pF, not the load_cap_pF of 1.218}
+
+test bench-iref {the bench's reference current comes from iref_uA} -body {
+    set sizes [laura::sizes::read [file join $cases sizes_first.sizes]]
+    dict set sizes iref_uA 4.5
+    regexp -line -inline {^ibias .*$} [laura::bench::dc $sizes test]
+} -result {{ibias bias_gate 0 4.5u}}
+
 # written netlists
 set netlists [written [file join $cases sizes_first.sizes]]
 set core [dict get $netlists gm_core]
