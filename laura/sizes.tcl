@@ -23,26 +23,98 @@ proc laura::sizes::read {path} {
     set text [::read $channel]
     close $channel
 
-    # Comment lines are dropped first so that a dict can follow them
-    set body {}
+    # Entries, each with the line it starts on
+    set sizes [dict create]
+    set lines [dict create]
+    set entry {}
+    set number 0
     foreach line [split $text \n] {
+        incr number
+
+        # Comment lines are dropped even inside a braced value, so a group spread over
+        # several lines can carry notes between its fields.
         if {[regexp {^\s*#} $line]} {
             continue
         }
-        append body $line \n
+        if {$entry eq {}} {
+            if {[string trim $line] eq {}} {
+                continue
+            }
+            set first $number
+            regexp {^\s*(\S+)} $line -> name
+        }
+        append entry $line \n
+        if {![info complete $entry]} {
+            continue
+        }
+
+        if {[catch {llength $entry} count]} {
+            error "$path line $first: $name has no readable value ($count)"
+        }
+        if {$count != 2} {
+            error "$path line $first: $name must be followed by exactly one value, not [expr {$count - 1}]"
+        }
+        set key [lindex $entry 0]
+        if {[dict exists $lines $key]} {
+            error "$path line $first: $key is given twice (first on line [dict get $lines $key])"
+        }
+        dict set lines $key $first
+        dict set sizes $key [lindex $entry 1]
+        set entry {}
     }
-    if {[catch {dict size $body}]} {
-        error "sizes file $path is not a Tcl dict (key value pairs)"
+    if {$entry ne {}} {
+        error "$path line $first: $name has an unclosed brace or quote"
     }
-    check $body $path
-    return $body
+
+    if {[dict size $sizes] == 0} {
+        if {[string trim $text] eq {}} {
+            error "sizes file $path is empty"
+        }
+        error "sizes file $path is empty apart from comments"
+    }
+    check $sizes $path $lines
+    return $sizes
 }
 
-proc laura::sizes::number {value} {
-    return [expr {[string is double -strict $value] && $value > 0 && $value < 1e6}]
+# Tcl reads 010 as octal 8 and 0x5 as hex, so a size must be written in plain decimal
+proc laura::sizes::decimal {value} {
+    regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
 }
 
-proc laura::sizes::check {sizes {source sizes}} {
+# What is wrong with a size value, or nothing
+proc laura::sizes::problem {value} {
+    if {![string is double -strict $value]} {
+        return "is not a positive number"
+    }
+    if {![decimal $value]} {
+        return "is not a plain decimal number"
+    }
+    if {$value <= 0 || $value >= 1e6} {
+        return "is not a positive number"
+    }
+    return {}
+}
+
+proc laura::sizes::repeated {entry} {
+    set seen {}
+    foreach {field value} $entry {
+        if {$field in $seen} {
+            return $field
+        }
+        lappend seen $field
+    }
+    return {}
+}
+
+# Error prefix of a key, with its line when read from a file
+proc laura::sizes::where {source lines key} {
+    if {[dict exists $lines $key]} {
+        return "$source line [dict get $lines $key]"
+    }
+    return $source
+}
+
+proc laura::sizes::check {sizes {source sizes} {lines {}}} {
     variable groups
     variable device_fields
     variable scalars
@@ -52,8 +124,10 @@ proc laura::sizes::check {sizes {source sizes}} {
         if {![dict exists $sizes $key]} {
             error "$source: key $key is missing"
         }
-        if {![number [dict get $sizes $key]]} {
-            error "$source: $key = \"[dict get $sizes $key]\" is not a positive number"
+        set value [dict get $sizes $key]
+        set problem [problem $value]
+        if {$problem ne {}} {
+            error "[where $source $lines $key]: $key = \"$value\" $problem"
         }
     }
 
@@ -61,16 +135,23 @@ proc laura::sizes::check {sizes {source sizes}} {
         if {![dict exists $sizes $group]} {
             error "$source: device group $group is missing"
         }
+        set at [where $source $lines $group]
         set entry [dict get $sizes $group]
         if {[catch {dict size $entry}]} {
-            error "$source: $group is not a dict of w, l and nf"
+            error "$at: $group is not a dict of w, l and nf"
+        }
+        set field [repeated $entry]
+        if {$field ne {}} {
+            error "$at: $group gives $field twice"
         }
         foreach field $device_fields {
             if {![dict exists $entry $field]} {
-                error "$source: $group has no $field"
+                error "$at: $group has no $field"
             }
-            if {![number [dict get $entry $field]]} {
-                error "$source: $group $field = \"[dict get $entry $field]\" is not a positive number"
+            set value [dict get $entry $field]
+            set problem [problem $value]
+            if {$problem ne {}} {
+                error "$at: $group $field = \"$value\" $problem"
             }
         }
         foreach field {nf units series} {
@@ -78,39 +159,63 @@ proc laura::sizes::check {sizes {source sizes}} {
                 continue
             }
             set count [dict get $entry $field]
-            if {![string is integer -strict $count] || $count < 1} {
-                error "$source: $group $field = \"$count\" is not a whole number of at least 1"
+            set problem [problem $count]
+            if {$problem eq {} && ![regexp {^[1-9][0-9]*$} $count]} {
+                set problem "is not a whole number of at least 1"
+            }
+            if {$problem ne {}} {
+                error "$at: $group $field = \"$count\" $problem"
             }
         }
         foreach field [dict keys $entry] {
             if {$field ni {w l nf units series}} {
-                error "$source: $group has an unknown field $field"
+                error "$at: $group has an unknown field $field"
             }
         }
         if {[dict get $entry l] < 0.15 || [dict get $entry w] < 0.42} {
-            error "$source: $group is below the minimum device of 0.42/0.15 um"
+            error "$at: $group is below the minimum device of 0.42/0.15 um"
         }
     }
 
+    # MIM loads
     if {![dict exists $sizes load_mim]} {
         error "$source: device group load_mim is missing"
     }
+    set at [where $source $lines load_mim]
+    set mim [dict get $sizes load_mim]
+    if {[catch {dict size $mim}]} {
+        error "$at: load_mim is not a dict of w and l"
+    }
+    set field [repeated $mim]
+    if {$field ne {}} {
+        error "$at: load_mim gives $field twice"
+    }
+    foreach field [dict keys $mim] {
+        if {$field ni $mim_fields} {
+            error "$at: load_mim has an unknown field $field"
+        }
+    }
     foreach field $mim_fields {
-        if {![dict exists $sizes load_mim $field] || ![number [dict get $sizes load_mim $field]]} {
-            error "$source: load_mim $field is missing or not a positive number"
+        if {![dict exists $mim $field]} {
+            error "$at: load_mim has no $field"
+        }
+        set value [dict get $mim $field]
+        set problem [problem $value]
+        if {$problem ne {}} {
+            error "$at: load_mim $field = \"$value\" $problem"
         }
     }
 
     # The drawn loads must give the load the sizes state, within 1 %
-    set drawn [laura::circuit::mim_pF [dict get $sizes load_mim w] [dict get $sizes load_mim l]]
+    set drawn [laura::circuit::mim_pF [dict get $mim w] [dict get $mim l]]
     set stated [dict get $sizes load_cap_pF]
     if {abs($drawn / $stated - 1) > 0.01} {
-        error [format "%s: load_mim gives %.4g pF, not the load_cap_pF of %s" $source $drawn $stated]
+        error [format "%s: load_mim gives %.4g pF, not the load_cap_pF of %s" $at $drawn $stated]
     }
 
     foreach key [dict keys $sizes] {
         if {$key ni [concat $groups $scalars load_mim]} {
-            error "$source: unknown key $key"
+            error "[where $source $lines $key]: unknown key $key"
         }
     }
     return $sizes

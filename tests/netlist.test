@@ -31,6 +31,23 @@ proc words {line} {
     regexp -all -inline {\S+} $line
 }
 
+# Runs bin/laura and returns its exit status and everything it printed
+proc laura {args} {
+    global testdir
+    set command [list [info nameofexecutable] [file join $testdir .. bin laura] {*}$args]
+    set pipe [open |[concat $command [list 2>@1]]]
+    set output [read $pipe]
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $message
+        }
+        set status [lindex $code 2]
+    }
+    return [list $status $output]
+}
+
 # sizes file errors
 test sizes-missing-file {a missing sizes file stops with its name} -body {
     laura::sizes::read [file join $cases no_such.sizes]
@@ -42,15 +59,57 @@ test sizes-missing-group {a missing device group is named} -body {
 
 test sizes-bad-number {a length that is not a number is named with its group} -body {
     laura::sizes::read [file join $cases sizes_bad_number.sizes]
-} -returnCodes error -match glob -result {*tail_a l = "two" is not a positive number}
+} -returnCodes error -match glob -result {*sizes_bad_number.sizes line 12: tail_a l = "two" is not a positive number}
 
-test sizes-unbalanced {an unbalanced brace is not a dict} -body {
+test sizes-unbalanced {an unbalanced brace is named with the line it opens on} -body {
     laura::sizes::read [file join $cases sizes_unbalanced.sizes]
-} -returnCodes error -match glob -result {*is not a Tcl dict*}
+} -returnCodes error -match glob -result {*sizes_unbalanced.sizes line 13: tail_c has an unclosed brace or quote}
 
 test sizes-half-unit {a unit count must be whole} -body {
     laura::sizes::read [file join $cases sizes_half_unit.sizes]
-} -returnCodes error -match glob -result {*tail_c units = "1.5" is not a whole number*}
+} -returnCodes error -match glob -result {*sizes_half_unit.sizes line 13: tail_c units = "1.5" is not a whole number of at least 1}
+
+test sizes-octal-nf {nf 010 is refused rather than read as octal 8} -body {
+    laura::sizes::read [file join $cases sizes_octal_nf.sizes]
+} -returnCodes error -match glob -result {*sizes_octal_nf.sizes line 6: input nf = "010" is not a plain decimal number}
+
+test sizes-octal-units {a unit count of 07 is refused} -body {
+    laura::sizes::read [file join $cases sizes_octal_units.sizes]
+} -returnCodes error -match glob -result {*sizes_octal_units.sizes line 35: pmos_vc units = "07" is not a plain decimal number}
+
+test sizes-hex-w {a hex width is refused} -body {
+    laura::sizes::read [file join $cases sizes_hex_w.sizes]
+} -returnCodes error -match glob -result {*sizes_hex_w.sizes line 7: centre w = "0x5" is not a plain decimal number}
+
+test sizes-decimal {only plain decimal numbers pass the syntax check} -body {
+    list [lmap value {5 0.42 24.4 1.2 .5 5. 1e3 2.5E-1 0} {laura::sizes::decimal $value}] \
+        [lmap value {010 0x5 0o7 0b1 00.5 {} . e3 {5 } { 5} 5e 1,5 Inf} {laura::sizes::decimal $value}]
+} -result {{1 1 1 1 1 1 1 1 1} {0 0 0 0 0 0 0 0 0 0 0 0 0}}
+
+test sizes-twice-group {a group given twice is named with both lines} -body {
+    laura::sizes::read [file join $cases sizes_twice_group.sizes]
+} -returnCodes error -match glob -result {*sizes_twice_group.sizes line 43: tail_c is given twice (first on line 13)}
+
+test sizes-twice-field {a field given twice in a group is named} -body {
+    laura::sizes::read [file join $cases sizes_twice_field.sizes]
+} -returnCodes error -match glob -result {*sizes_twice_field.sizes line 12: tail_a gives nf twice}
+
+test sizes-no-braces {a group without braces is more than one value} -body {
+    laura::sizes::read [file join $cases sizes_no_braces.sizes]
+} -returnCodes error -match glob -result {*sizes_no_braces.sizes line 12: tail_a must be followed by exactly one value, not 8}
+
+test sizes-empty {an empty file is called empty} -body {
+    laura::sizes::read [file join $cases sizes_empty.sizes]
+} -returnCodes error -match glob -result {sizes file *sizes_empty.sizes is empty}
+
+test sizes-comments-only {a file of comments and blank lines is called empty} -body {
+    laura::sizes::read [file join $cases sizes_comments_only.sizes]
+} -returnCodes error -match glob -result {sizes file *sizes_comments_only.sizes is empty apart from comments}
+
+test sizes-spread {a group may span lines and carry a comment between its fields} -body {
+    set tail [dict get [laura::sizes::read [file join $cases sizes_spread.sizes]] tail_a]
+    lmap field {w l nf units} {dict get $tail $field}
+} -result {5 2 2 2}
 
 test sizes-load-just-inside {a stated load 0.8 % below the drawn 1.205 pF is accepted} -body {
     dict get [laura::sizes::read [file join $cases sizes_load_just_inside.sizes]] load_cap_pF
@@ -69,6 +128,24 @@ test bench-iref {the bench's reference current comes from iref_uA} -body {
     dict set sizes iref_uA 4.5
     regexp -line -inline {^ibias .*$} [laura::bench::dc $sizes test]
 } -result {{ibias bias_gate 0 4.5u}}
+
+# command line
+test laura-unknown-command {an unknown command is named before the usage} -body {
+    lassign [laura frobnicate] status output
+    list $status [lrange [split $output \n] 0 1]
+} -result {2 {{laura: unknown command "frobnicate"} {usage: laura netlist ?SIZES? | laura layout ?SIZES? | laura benches ?SIZES? | laura gds}}}
+
+# The empty sizes file keeps cells/ safe should the argument check ever be lost
+test laura-extra-argument {a word after the sizes file is named} -body {
+    lassign [laura netlist [file join $cases sizes_empty.sizes] extra] status output
+    list $status [lindex [split $output \n] 0]
+} -result {2 {laura: unexpected argument "extra"}}
+
+# layout writes only to build/, so a reader that let the file through would touch no committed file
+test laura-bad-sizes {a bad sizes file stops the command with its line} -body {
+    lassign [laura layout [file join $cases sizes_octal_nf.sizes]] status output
+    list $status [string match {laura layout: *sizes_octal_nf.sizes line 6: input nf = "010" *} $output]
+} -result {1 1}
 
 # written netlists
 set netlists [written [file join $cases sizes_first.sizes]]
