@@ -1,10 +1,9 @@
 # LAURA: netlists, benches and layouts of gm_cell from designs/gm_cell.sizes, then sign-off
 SIZES := designs/gm_cell.sizes
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := gm_core gm_cell
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist benches layout build signoff test lock clean
+.PHONY: all pdk netlist benches layout build signoff test lock clean
 
 all: signoff
 
@@ -17,17 +16,18 @@ benches: $(SIZES) laura/*.tcl bin/laura
 layout: $(SIZES) laura/*.tcl bin/laura
 	bin/laura layout $(SIZES)
 
-build: netlist benches layout
-	mkdir -p build/gds build/magic
-	for cell in $(CELLS); do \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) build/layout/$$cell.tcl > build/magic/$$cell.txt 2>&1 || exit 1; \
-	    test -s build/gds/$$cell.gds || { echo "magic wrote no GDS for $$cell"; tail -20 build/magic/$$cell.txt; exit 1; }; \
-	done
+pdk:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; point it at the folder that holds sky130A"; exit 1; }
+	@test -f $(MAGICRC) || { echo "no Magic setup at $(MAGICRC); check PDK_ROOT"; exit 1; }
+
+# bin/laura gds deletes each GDS before Magic runs and fails on any error in the script
+build: pdk netlist benches layout
+	bin/laura gds
 
 signoff: build
 	signoff run signoff/gm_cell.toml -j $(JOBS)
 
-test:
+test: pdk
 	tclsh tests/all.tcl
 
 # Copies the locked limits next to the configuration; run by hand when the lock moves

@@ -80,6 +80,58 @@ proc laura::layout::write_script {cells cellname path {gds ""}} {
     return $path
 }
 
+proc laura::layout::magicrc {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set; point it at the folder that holds sky130A"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file isfile $path]} {
+        error "no Magic setup at $path; check PDK_ROOT"
+    }
+    return $path
+}
+
+# Runs one layout script through Magic, from the current folder, and returns the GDS.
+# Magic reports an error in a script it was given and still exits 0, so the script
+# is sourced under catch and the log is searched for the messages that Magic only
+# prints (an unknown layer, say). The old GDS goes first, so that none can outlive
+# a failed run.
+proc laura::layout::gds {script gds log} {
+    set rcfile [magicrc]
+    if {![file isfile $script]} {
+        error "layout script $script not found"
+    }
+    file delete $gds
+    file mkdir [file dirname $gds] [file dirname $log]
+
+    set wrapper [file rootname $log].run.tcl
+    set channel [open $wrapper w]
+    puts $channel [list if "\[catch {source [list [file normalize $script]]} message\]" \
+        {puts stderr "layout script failed: $message"; exit 1}]
+    puts $channel "quit -noprompt"
+    close $channel
+
+    set status [catch {exec magic -dnull -noconsole -rcfile $rcfile $wrapper </dev/null >$log 2>@1}]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set errors [regexp -all -inline -line -nocase \
+        {^\s*(?:layout script failed|error|unrecognized|unknown|invalid|bad|cannot|can't|couldn't)\M.*$} $text]
+    if {$status || [llength $errors] > 0} {
+        file delete $gds
+        if {[llength $errors] == 0} {
+            set errors [lrange [split [string trim $text] \n] end-4 end]
+        }
+        error "Magic failed on $script (log in $log):\n[join $errors \n]"
+    }
+    if {![file isfile $gds] || [file size $gds] == 0} {
+        file delete $gds
+        error "Magic wrote no GDS for $script (log in $log)"
+    }
+    return $gds
+}
+
 # Device list checks
 
 proc laura::layout::fail {cellname message} {
