@@ -14,8 +14,9 @@ vcode2 code2 0 {vdd*bit2}
 vcode3 code3 0 {vdd*bit3}
 vvcm vcm 0 0.9
 
-* differential input around 0.9 V, ramped while vramp_on is 1
-vramp ramp 0 pwl(0 -0.6 1.2m 0.6)
+* differential input around 0.9 V, ramped while vramp_on is 1. The sweep of +-1 V
+* reaches past the range edge at every corner and code (+-0.6 V did not at ss_hot CODE 15).
+vramp ramp 0 pwl(0 -1 2m 1)
 vramp_on ramp_on 0 1
 bvid vid 0 v = v(ramp) * v(ramp_on)
 einp inp vcm vid 0 0.5
@@ -78,7 +79,7 @@ xtail6_1 rt6 vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
 * slowly enough that no capacitor current counts, because a transient keeps each
 * point's solution for the next one where a dc sweep would start each point cold.
 option interp
-tran 2u 1.2m 0 2u
+tran 2u 2m 0 2u
 let vid = v(vid)
 let iout = i(vop) - i(von)
 let itail1 = i(vtail1)

@@ -86,12 +86,36 @@ set cell_figures [dict merge [laura::ngspice::figures $cell_log] \
 
 test dc-cell-figures {the bench prints every figure of the measurement table} -body {
     lsort [dict keys $cell_figures]
-} -result {gm_center_uS idd_uA range_vpp rout_kohm tail_dI_pct viref_pd_V vout_cm_V}
+} -result {gm_center_uS idd_uA range_at_end range_vpp rout_kohm tail_dI_pct viref_pd_V vout_cm_V}
 
 test dc-iref-path {with EN low IREF keeps a DC path between 0 V and VDD} -body {
     set value [dict get $cell_figures viref_pd_V]
     expr {$value > 0 && $value < 1.8}
 } -result 1
+
+# the same cell with its device lines in another order, from tests/shuffle_netlist.tcl
+set shuffled [makeDirectory shuffled]
+exec [info nameofexecutable] [file join $testdir shuffle_netlist.tcl] \
+    [file join $root cells gm_core.spice] [file join $shuffled gm_core.spice] 7
+laura::ngspice::run [laura::ngspice::compose [bench_text] tt \
+    [list [file join $shuffled gm_core.spice] [file join $root cells gm_cell.spice]]] $shuffled
+set shuffled_figures [laura::measure::figures [file join $shuffled dc_sweep.txt]]
+
+test dc-shuffle-lines {the shuffled netlist holds the same lines in another order} -body {
+    set read {}
+    foreach path [list [file join $root cells gm_core.spice] [file join $shuffled gm_core.spice]] {
+        set channel [open $path]
+        lappend read [split [read -nonewline $channel] \n]
+        close $channel
+    }
+    lassign $read original reordered
+    list [expr {[lsort $original] eq [lsort $reordered]}] [expr {$original ne $reordered}]
+} -result {1 1}
+
+test dc-shuffle-range {on the schematic the range moves by less than 0.5 % when the lines are shuffled} -body {
+    set ratio [expr {[dict get $shuffled_figures range_vpp] / [dict get $cell_figures range_vpp]}]
+    expr {abs($ratio - 1) < 0.005 ? "ok" : "ratio $ratio"}
+} -result ok
 
 test dc-iref-path-check {the test itself refuses a pin at 108 V} -body {
     set value 108.0

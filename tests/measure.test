@@ -33,7 +33,69 @@ proc mirror {vid iout} {
 }
 
 proc range_of {vid iout} {
-    format %.4f [range_vpp $vid [gm_curve $vid $iout]]
+    format %.4f [range_vpp $vid $iout]
+}
+
+# Gm(v) = g0 (1 - c v^2) that drops by the fraction drop beyond |v| = edge
+proc stepped_iout {vid g0 c edge drop} {
+    set inner [expr {$edge - $c * $edge**3 / 3.0}]
+    lmap v $vid {
+        set x [expr {abs($v)}]
+        set y [expr {$x <= $edge ? $x - $c * $x**3 / 3.0
+                     : $inner + (1.0 - $drop) * ($x - $c * $x**3 / 3.0 - $inner)}]
+        expr {$v < 0 ? -$g0 * $y : $g0 * $y}
+    }
+}
+
+# Fixed-seed Gaussian noise from a 64-bit LCG and Box-Muller. One stream
+# serves every draw, because streams from neighbouring seeds of an LCG are
+# shifted copies of each other.
+proc uniform {} {
+    set ::noise_state [expr {(6364136223846793005 * $::noise_state + 1442695040888963407)
+                             & 0xFFFFFFFFFFFFFFFF}]
+    expr {(($::noise_state >> 11) + 0.5) / 2.0**53}
+}
+
+proc add_noise {iout sigma} {
+    lmap i $iout {
+        set radius [expr {sqrt(-2.0 * log([uniform]))}]
+        expr {$i + $sigma * $radius * cos(2.0 * acos(-1.0) * [uniform])}
+    }
+}
+
+# Range from central differences of neighbouring points, as measured before
+# the cubic fit
+proc difference_range {vid iout} {
+    set last [expr {[llength $vid] - 1}]
+    set gm {}
+    for {set i 0} {$i <= $last} {incr i} {
+        set lo [expr {$i == 0 ? 0 : $i - 1}]
+        set hi [expr {$i == $last ? $last : $i + 1}]
+        lappend gm [expr {([lindex $iout $hi] - [lindex $iout $lo])
+                          / ([lindex $vid $hi] - [lindex $vid $lo])}]
+    }
+    set g0 [value_at_zero $vid $gm]
+    set below [lindex [band_edge $vid $gm $g0 0.05 -1] 0]
+    set above [lindex [band_edge $vid $gm $g0 0.05 1] 0]
+    expr {2.0 * min($below, $above)}
+}
+
+# Ranges of both methods over 20 draws of 0.2 nA rms noise on iout
+proc noisy_ranges {vid iout} {
+    set ::noise_state 1
+    set fit {}
+    set difference {}
+    for {set draw 0} {$draw < 20} {incr draw} {
+        set noisy [add_noise $iout 0.2e-9]
+        lappend fit [range_vpp $vid $noisy]
+        lappend difference [difference_range $vid $noisy]
+    }
+    list $fit $difference
+}
+
+# largest minus smallest, in % of the noiseless range
+proc spread {ranges clean} {
+    expr {100.0 * ([tcl::mathfunc::max {*}$ranges] - [tcl::mathfunc::min {*}$ranges]) / $clean}
 }
 
 # Tail current of -20 uA that moves by pct % at v = +0.4 V
@@ -104,32 +166,80 @@ test sweep-4 {column length differs} -body {
 } -returnCodes error -match glob -result {*has 5 points but a column has 4}
 
 # Gm curve and center
-test gm-1 {differences by hand} -body {
+# The end windows hold four points, so the cubic interpolates them: v^2 at
+# -2 gives -4, and v^2 - (v^3 - v)/24 through the last four gives 6 - 13/12
+# at 3. The middle three take the least-squares cubic through all five,
+# 10/371 + 67/2226 v + 1419/1484 v^2 - 17/636 v^3, with slopes -8737/4452,
+# 67/2226 and 8291/4452.
+test gm-1 {cubic fit by hand} -body {
     lmap gm [gm_curve {-2 -1 0 1 3} {4 1 0 1 8}] {format %.4f $gm}
-} -result {-3.0000 -2.0000 0.0000 2.6667 3.5000}
+} -result {-4.0000 -1.9625 0.0301 1.8623 4.9167}
 
 test gm-2 {center of linear plus cubic} -body {
     set iout [lmap v $vid {expr {150e-6 * $v + 45e-6 * $v**3}}]
-    set gm [gm_center $vid [gm_curve $vid $iout]]
-    expr {abs($gm / 150e-6 - 1.0) < 1e-5}
+    set gm [gm_center $vid $iout]
+    expr {abs($gm / 150e-6 - 1.0) < 1e-9}
 } -result 1
 
-test gm-3 {center interpolated between points} -body {
+test gm-3 {center between points} -body {
     set offset [lmap v $vid {expr {$v + 0.001}}]
     set offset [lrange $offset 0 end-1]
     set iout [lmap v $offset {expr {150e-6 * $v + 45e-6 * $v**3}}]
-    set gm [gm_center $offset [gm_curve $offset $iout]]
-    expr {abs($gm / 150e-6 - 1.0) < 1e-5}
+    set gm [gm_center $offset $iout]
+    expr {abs($gm / 150e-6 - 1.0) < 1e-9}
 } -result 1
+
+# Gm = 1 - 3 v^2 is 0.9925 at +-0.05 V, which interpolating the Gm curve
+# would give at zero.
+test gm-4 {center fitted at zero, not interpolated} -body {
+    set coarse {-0.35 -0.25 -0.15 -0.05 0.05 0.15 0.25 0.35}
+    format %.6f [gm_center $coarse [lmap v $coarse {expr {$v - $v**3}}]]
+} -result 1.000000
+
+# (1 -4 6 -4 1) is orthogonal to every cubic on five even steps
+test gm-5 {fourth difference is filtered out} -body {
+    set iout [lmap v {-2 -1 0 1 2} wiggle {1 -4 6 -4 1} {expr {$v + 0.3 * $wiggle}}]
+    lmap gm [lrange [gm_curve {-2 -1 0 1 2} $iout] 1 3] {format %.6f $gm}
+} -result {1.000000 1.000000 1.000000}
+
+# Points 434 to 436 are at 0.268 to 0.272 V, and Gm steps at 0.3 V.
+test gm-6 {window of 30 mV on a 2 mV sweep} -body {
+    set iout [lmap v $vid {expr {$v <= 0.3 ? $v : 0.3 + 2.0 * ($v - 0.3)}}]
+    set gm [gm_curve $vid $iout]
+    lmap i {434 435 436} {
+        expr {abs([lindex $gm $i] - 1.0) > 1e-9}
+    }
+} -result {0 0 1}
+
+# fit failures
+test fit-1 {three points} -body {
+    slope_at {-0.1 0 0.1} {-1 0 1} 0.0
+} -returnCodes error -result {Gm fit at Vid = 0 V has 3 distinct points within +-0.1 V, a cubic needs 4}
+
+test fit-2 {four points, one repeated} -body {
+    slope_at {-0.1 0 0 0.1} {-1 0 0 1} 0.0
+} -returnCodes error -match glob -result {*has 3 distinct points*}
+
+test fit-3 {singular system} -body {
+    solve {{1.0 2.0 3.0} {2.0 4.0 6.0}}
+} -returnCodes error -result {Gm fit is singular}
+
+test fit-4 {table of three rows} -body {
+    figures [file join $cases dc_three_rows.txt]
+} -returnCodes error -match glob -result {*has 3 points, at least 5 are needed}
+
+test fit-5 {table with a repeated row} -body {
+    figures [file join $cases dc_repeated_row.txt]
+} -returnCodes error -match glob -result {*not increasing at point 3*}
 
 # linear range, 4.9 % and 5.1 % droop at 0.25 V
 test range-1 {just inside 5 % at 0.25 V} -body {
-    set range [range_vpp $vid [gm_curve $vid [cubic_iout $vid 100e-6 0.784 0.784]]]
+    set range [range_vpp $vid [cubic_iout $vid 100e-6 0.784 0.784]]
     list [expr {$range >= 0.5}] [format %.4f $range]
 } -result {1 0.5051}
 
 test range-2 {just past 5 % at 0.25 V} -body {
-    set range [range_vpp $vid [gm_curve $vid [cubic_iout $vid 100e-6 0.816 0.816]]]
+    set range [range_vpp $vid [cubic_iout $vid 100e-6 0.816 0.816]]
     list [expr {$range >= 0.5}] [format %.4f $range]
 } -result {0 0.4951}
 
@@ -151,16 +261,85 @@ test range-6 {linear curve gives the sweep} -body {
 } -result 1.2000
 
 test range-7 {first excursion sets the edge} -body {
-    format %.4f [range_vpp {-0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4} {1 1 1 1 1 1 1.1 1 1}]
-} -result 0.3000
+    set coarse {-0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4}
+    set gm {1 1 1 1 1 1 1.1 1 1}
+    lmap step {1 -1} {
+        lassign [band_edge $coarse $gm 1.0 0.05 $step] edge at_end
+        list [format %.4f $edge] $at_end
+    }
+} -result {{0.1500 0} {0.4000 1}}
 
 test range-8 {zero Gm at the center} -body {
-    range_vpp {-0.2 -0.1 0 0.1 0.2} {1 0.5 0 -0.5 -1}
-} -returnCodes error -match glob -result {Gm at Vid = 0 is 0.0 A/V*}
+    range_vpp {-0.2 -0.1 0 0.1 0.2} {1 1 1 1 1}
+} -returnCodes error -match glob -result {Gm at Vid = 0 is 0 A/V*}
 
 test range-9 {negative Gm at the center} -body {
-    range_vpp {-0.2 -0.1 0 0.1 0.2} {-1 -1 -1 -1 -1}
-} -returnCodes error -match glob -result {Gm at Vid = 0 is -1.0 A/V*}
+    range_vpp {-0.2 -0.1 0 0.1 0.2} {0.2 0.1 0 -0.1 -0.2}
+} -returnCodes error -match glob -result {Gm at Vid = 0 is -1 A/V*}
+
+# Gm drops by 6 % at |v| = 0.2 V, from 3.2 % to 9 % off, well before the
+# cubic edge at 0.25 V. The fit spreads the step over +-30 mV, and Gm is 5 %
+# low at 0.196 V, before the step is halfway through.
+test range-10 {step in Gm inside the cubic edge} -body {
+    set range [range_vpp $vid [stepped_iout $vid 100e-6 0.8 0.2 0.06]]
+    list [expr {$range > 0.36 && $range < 0.44}] [format %.4f $range]
+} -result {1 0.3924}
+
+# range at the sweep end
+test end-1 {in band to the end below zero} -body {
+    set band [linear_range $vid [cubic_iout $vid 100e-6 0.0 0.8]]
+    dict map {name value} $band {format %.4f $value}
+} -result {range_vpp 0.5000 range_at_end 1.0000}
+
+test end-2 {in band to the end above zero} -body {
+    set band [linear_range $vid [mirror $vid [cubic_iout $vid 100e-6 0.0 0.8]]]
+    dict map {name value} $band {format %.4f $value}
+} -result {range_vpp 0.5000 range_at_end 1.0000}
+
+test end-3 {both edges inside the sweep} -body {
+    dict get [linear_range $vid [cubic_iout $vid 100e-6 0.8 0.8]] range_at_end
+} -result 0
+
+test end-4 {linear curve} -body {
+    dict get [linear_range $vid [cubic_iout $vid 100e-6 0.0 0.0]] range_at_end
+} -result 1
+
+# noise on iout, 20 draws of 0.2 nA rms
+set dc_ok [read_table [file join $cases dc_ok dc_sweep.txt]]
+set dc_ok_vid [dict get $dc_ok v-sweep]
+set dc_ok_iout [dict get $dc_ok iout]
+set dc_ok_clean [range_vpp $dc_ok_vid $dc_ok_iout]
+lassign [noisy_ranges $dc_ok_vid $dc_ok_iout] dc_ok_fit dc_ok_difference
+
+set cubic_iout [cubic_iout $vid 100e-6 0.8 0.8]
+set cubic_clean [range_vpp $vid $cubic_iout]
+lassign [noisy_ranges $vid $cubic_iout] cubic_fit cubic_difference
+
+# The fit is exact on this cubic, so the only error is the linear step
+# between the 50 mV points. At 0.30 and 0.35 V the Gm is 4.5 % and 6.125 %
+# low, so the edge is 0.3 + 0.05 * 0.5 / 1.625 V.
+test noise-1 {dc_ok curve without noise} -body {
+    list [format %.4f $dc_ok_clean] [expr {abs($dc_ok_clean / (2.0 * sqrt(0.1)) - 1.0) < 0.005}]
+} -result {0.6308 1}
+
+test noise-2 {dc_ok curve, spread over 20 draws} -body {
+    set value [spread $dc_ok_fit $dc_ok_clean]
+    expr {$value < 0.5 ? "ok" : [format "spread %.3f %%" $value]}
+} -result ok
+
+test noise-3 {cubic edge at 0.25 V without noise} -body {
+    list [format %.4f $cubic_clean] [expr {abs($cubic_clean / 0.5 - 1.0) < 0.001}]
+} -result {0.5000 1}
+
+test noise-4 {cubic edge at 0.25 V, spread over 20 draws} -body {
+    set value [spread $cubic_fit $cubic_clean]
+    expr {$value < 0.5 ? "ok" : [format "spread %.3f %%" $value]}
+} -result ok
+
+test noise-5 {neighbour differences spread more on the same draws} -body {
+    list [expr {[spread $dc_ok_difference $dc_ok_clean] > [spread $dc_ok_fit $dc_ok_clean]}] \
+        [expr {[spread $cubic_difference $cubic_clean] > [spread $cubic_fit $cubic_clean]}]
+} -result {1 1}
 
 # tail current movement
 test tail-1 {unequal tails, both orders} -body {
@@ -191,11 +370,13 @@ test tail-6 {no tail columns} -body {
     tail_dI_pct $vid {}
 } -returnCodes error -result {no tail current columns given}
 
-# whole bench, Iout = 120u (v - v^3/6) sampled at 50 mV, worst tail itail3
+# whole bench, Iout = 120u (v - v^3/6) sampled at 50 mV, worst tail itail3.
+# The fit is exact on this cubic, so Gm(0) is 120 uS and the range is the
+# one worked out for noise-1.
 test figures-1 {figures of a synthetic table} -body {
     set figures [figures [file join $cases dc_ok dc_sweep.txt]]
     dict map {name value} $figures {format %.4f $value}
-} -result {gm_center_uS 119.9500 range_vpp 0.6306 tail_dI_pct 0.4800}
+} -result {gm_center_uS 120.0000 range_vpp 0.6308 range_at_end 0.0000 tail_dI_pct 0.4800}
 
 proc run_dcpost {dir} {
     set saved [array get ::env SIGNOFF_DIR]
@@ -212,8 +393,9 @@ proc run_dcpost {dir} {
 
 test dcpost-1 {prints the figures} -body {
     run_dcpost [file join $cases dc_ok]
-} -result {0 {gm_center_uS = 119.95
-range_vpp = 0.630641
+} -result {0 {gm_center_uS = 120
+range_vpp = 0.630769
+range_at_end = 0
 tail_dI_pct = 0.48}}
 
 test dcpost-2 {SIGNOFF_DIR not set} -body {
