@@ -6,18 +6,24 @@ LAURA is a Tcl 8.6 package (laura/) with a command-line front end (bin/laura). F
 
 ## Quick start
 
-On a fresh machine with the tools listed below:
+On a fresh machine with the tools listed below and PDK_ROOT pointing at the folder that holds sky130A:
 
     make          # netlists, benches and layouts from designs/gm_cell.sizes, then sign-off
     make test     # the unit tests; the last line reads "N passed, N failed"
 
-`make build` stops after the layouts, and `make lock` copies the locked limits of the specification into signoff/ when they change.
+`make` stops at once, naming PDK_ROOT, when that variable is unset. The sign-off runs JOBS simulations at a time, every core by default (`make JOBS=2`), and the whole of `make` takes about 10 minutes on two cores. `make build` stops after the layouts, and `make lock` copies the locked limits of the specification into signoff/ when they change. The tests need ngspice and PDK_ROOT too, because some of them simulate the schematic and run Magic.
+
+The cell is changed by editing designs/gm_cell.sizes, a dict of device groups (w of one finger in um, l, nf, and whole numbers of units or series devices). The reader refuses a key or field given twice, a number that is not plain decimal (010, 0x5) and an unknown name, each with its line. Then `make` writes everything again from it.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which judges DRC, LVS, RC extraction and every row of the specification on the extracted cells. `make` runs `signoff run signoff/gm_cell.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with the measured figure in the reason, and the cell is not yet released.
+The project needs the machine's `signoff` command, which judges DRC, LVS, RC extraction and every row of the specification on the extracted cells. `make` runs `signoff run signoff/gm_cell.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with the measured figure in the reason, and the cell is not yet released. Such a run exits 0, so read the last line, not the exit status.
 
-signoff/gm_cell.toml includes signoff/gm_cell.limits.toml, an exact copy of the locked limits, and adds the two cells, the dc bench and the project's own rows.
+signoff/gm_cell.toml includes signoff/gm_cell.limits.toml, an exact copy of the locked limits, and adds the two cells, the dc bench and the project's own rows. The lock check compares that copy with ../shared/lock, so it needs the shared folder beside the clone. Without it the check is N/A.
+
+Every figure of a run lands in build/signoff/gm_cell/spec/values.csv, and the table of rows against limits in build/signoff/gm_cell/spec/table.md. One bench can be rerun on its own, for example at one corner and two codes:
+
+    signoff sim signoff/gm_cell.toml dc --corner ss_cold --samples 0 --at code=0,15
 
 ## Cell
 
@@ -28,10 +34,12 @@ signoff/gm_cell.toml includes signoff/gm_cell.limits.toml, an exact copy of the 
 | VCM | in | common-mode reference, 0.9 V |
 | IREF | in | 5 uA reference current sunk by the cell |
 | EN | in | high = on, low = power-down |
-| CODE[3:0] | in | tail-current code, 8 after reset |
+| CODE[3:0] | in | tail-current code; the Gm centre is specified at CODE 8 |
 | VDD, VSS | supply | 1.8 V, 0 V |
 
-IREF must always have a DC path: with EN low the cell steers it into a dummy diode. In the sleep state the bias block's IREF mirror is off as well, and it is enabled on the same edge as EN. The power-down bench, the wake bench and the enable sequencer all keep that order, so that one sleep state meets both the power-down and the wake-up rows.
+CODE is a plain input. No register holds it yet, so the user drives it, and the dc bench sets CODE 8 unless a row asks for another code.
+
+IREF must always have a DC path: with EN low the cell steers it into a dummy diode. The sleep state we design for also turns off the bias block's IREF mirror, which is enabled on the same edge as EN. The power-down bench, the wake bench and the enable sequencer are not written yet. Each of them must keep that order, so that one sleep state meets both the power-down and the wake-up rows.
 
 The design, its operating point and the figures of the first cell are in doc/. The review findings and how each one is covered are in doc/design_review.rst.
 
@@ -40,12 +48,12 @@ The design, its operating point and the figures of the first cell are in doc/. T
 | path | contents |
 |---|---|
 | laura/ | the Tcl package: sizes, circuit, netlist, bench, layout, measure, ngspice |
-| bin/laura | `laura netlist`, `laura benches`, `laura layout`, each with an optional sizes file |
+| bin/laura | `laura netlist`, `laura benches`, `laura layout`, each with an optional sizes file, and `laura gds`, which runs the layout scripts through Magic |
 | designs/ | size dicts; gm_cell.sizes is the one that is built |
 | cells/ | generated SPICE netlists of gm_core and gm_cell |
 | benches/ | generated ngspice testbenches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | tcltest files, tests/cases (inputs written here) and tests/fixtures (inputs taken from elsewhere) |
+| tests/ | tcltest files and their inputs in tests/cases |
 | doc/ | design notes and the design review table |
 
 ## Tools
