@@ -114,6 +114,43 @@ proc laura::sizes::where {source lines key} {
     return $source
 }
 
+# One group's field dict, checked: every required field, no unknown or repeated
+# field, and whole numbers where a count is meant
+proc laura::sizes::entry {sizes group source lines required optional} {
+    if {![dict exists $sizes $group]} {
+        error "$source: device group $group is missing"
+    }
+    set at [where $source $lines $group]
+    set entry [dict get $sizes $group]
+    if {[catch {dict size $entry}]} {
+        error "$at: $group is not a dict of [join $required {, }]"
+    }
+    set field [repeated $entry]
+    if {$field ne {}} {
+        error "$at: $group gives $field twice"
+    }
+    foreach field [dict keys $entry] {
+        if {$field ni [concat $required $optional]} {
+            error "$at: $group has an unknown field $field"
+        }
+    }
+    foreach field $required {
+        if {![dict exists $entry $field]} {
+            error "$at: $group has no $field"
+        }
+    }
+    dict for {field value} $entry {
+        set problem [problem $value]
+        if {$problem eq {} && $field in {nf units series} && ![regexp {^[1-9][0-9]*$} $value]} {
+            set problem "is not a whole number of at least 1"
+        }
+        if {$problem ne {}} {
+            error "$at: $group $field = \"$value\" $problem"
+        }
+    }
+    return $entry
+}
+
 proc laura::sizes::check {sizes {source sizes} {lines {}}} {
     variable groups
     variable device_fields
@@ -132,85 +169,19 @@ proc laura::sizes::check {sizes {source sizes} {lines {}}} {
     }
 
     foreach group $groups {
-        if {![dict exists $sizes $group]} {
-            error "$source: device group $group is missing"
-        }
-        set at [where $source $lines $group]
-        set entry [dict get $sizes $group]
-        if {[catch {dict size $entry}]} {
-            error "$at: $group is not a dict of w, l and nf"
-        }
-        set field [repeated $entry]
-        if {$field ne {}} {
-            error "$at: $group gives $field twice"
-        }
-        foreach field $device_fields {
-            if {![dict exists $entry $field]} {
-                error "$at: $group has no $field"
-            }
-            set value [dict get $entry $field]
-            set problem [problem $value]
-            if {$problem ne {}} {
-                error "$at: $group $field = \"$value\" $problem"
-            }
-        }
-        foreach field {nf units series} {
-            if {![dict exists $entry $field]} {
-                continue
-            }
-            set count [dict get $entry $field]
-            set problem [problem $count]
-            if {$problem eq {} && ![regexp {^[1-9][0-9]*$} $count]} {
-                set problem "is not a whole number of at least 1"
-            }
-            if {$problem ne {}} {
-                error "$at: $group $field = \"$count\" $problem"
-            }
-        }
-        foreach field [dict keys $entry] {
-            if {$field ni {w l nf units series}} {
-                error "$at: $group has an unknown field $field"
-            }
-        }
+        set entry [entry $sizes $group $source $lines $device_fields {units series}]
         if {[dict get $entry l] < 0.15 || [dict get $entry w] < 0.42} {
-            error "$at: $group is below the minimum device of 0.42/0.15 um"
+            error "[where $source $lines $group]: $group is below the minimum device of 0.42/0.15 um"
         }
     }
-
-    # MIM loads
-    if {![dict exists $sizes load_mim]} {
-        error "$source: device group load_mim is missing"
-    }
-    set at [where $source $lines load_mim]
-    set mim [dict get $sizes load_mim]
-    if {[catch {dict size $mim}]} {
-        error "$at: load_mim is not a dict of w and l"
-    }
-    set field [repeated $mim]
-    if {$field ne {}} {
-        error "$at: load_mim gives $field twice"
-    }
-    foreach field [dict keys $mim] {
-        if {$field ni $mim_fields} {
-            error "$at: load_mim has an unknown field $field"
-        }
-    }
-    foreach field $mim_fields {
-        if {![dict exists $mim $field]} {
-            error "$at: load_mim has no $field"
-        }
-        set value [dict get $mim $field]
-        set problem [problem $value]
-        if {$problem ne {}} {
-            error "$at: load_mim $field = \"$value\" $problem"
-        }
-    }
+    set mim [entry $sizes load_mim $source $lines $mim_fields {}]
 
     # The drawn loads must give the load the sizes state, within 1 %
     set drawn [laura::circuit::mim_pF [dict get $mim w] [dict get $mim l]]
     set stated [dict get $sizes load_cap_pF]
     if {abs($drawn / $stated - 1) > 0.01} {
-        error [format "%s: load_mim gives %.4g pF, not the load_cap_pF of %s" $at $drawn $stated]
+        error [format "%s: load_mim gives %.4g pF, not the load_cap_pF of %s" \
+            [where $source $lines load_mim] $drawn $stated]
     }
 
     foreach key [dict keys $sizes] {
