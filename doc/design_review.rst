@@ -153,13 +153,14 @@ of the plan in which nothing was simulated.
        The cell is sized for CODE 0, because low codes are normal use (a MIM
        12 % low needs about CODE 4), and gm_center stays at CODE 8.
      - The case holds for the plan and for the first cell, whose range at
-       CODE 0 is 0.218 Vpp at tt and 0.150 Vpp at ff_cold on the extracted cell. The project's sign-off row
-       linear_range_codes (range_vpp of at least 0.5 Vpp at CODE 0 and
-       CODE 15) runs at every corner. It is printed but not yet binding,
-       and the miss is listed as laura:miss:linear_range_codes with its
-       figure. It becomes binding once it is met. Sizing for CODE 0 is
-       the job of use case 1. The THD part comes with the thd bench (step 3),
-       which must run at codes 0, 8 and 15.
+       CODE 0 is 0.22 Vpp at tt and 0.15 Vpp at ff_cold on the extracted
+       cell. The project's sign-off row linear_range_codes (range_vpp of at
+       least 0.5 Vpp at CODE 0 and CODE 15) runs at every corner and is
+       binding. Its miss is listed as gm_cell:spec:linear_range_codes with
+       the figure, so the row fails CI once it has been met and is missed
+       again. Sizing for CODE 0 is the job of use case 1. The THD part
+       comes with the thd bench (step 3), which must run at codes 0, 8
+       and 15.
    * - C2
      - The power-down bench disables the IREF mirror of the bias block while
        the wake bench does not say when it turns on, so the two benches can

@@ -64,10 +64,12 @@ turns it off. The wake bench that times this comes with use case 1's benches.
 Figures
 -------
 
-Each figure below is from one run of ``signoff run signoff/gm_cell.toml`` by
-``.ci/run`` on a clean clone of commit 6424f1a, on the extracted gm_cell
-(parasitics rc), at CODE 8 and the corner's own supply, except the supply
-current, which is held at 1.8 V.
+Each figure below is from the run of ``signoff run signoff/gm_cell.toml`` by
+``.ci/run`` on a clean clone of commit 5fb028d, on the extracted gm_cell
+(parasitics rc), at the corner's own supply, except the supply current, which
+is held at 1.8 V. The commits after it change no netlist, bench or
+measurement. The rows are at CODE 8 unless they name another code, and
+range_at_end is 0 in every run.
 
 .. list-table::
    :header-rows: 1
@@ -80,16 +82,16 @@ current, which is held at 1.8 V.
      - ff_hot
    * - gm_center_uS (60 to 90)
      - 73.2
-     - 77.0
+     - 76.9
      - 65.4
      - 79.8
      - 69.3
    * - range_vpp (at least 0.5)
-     - 0.788
-     - 0.735
-     - 0.871
-     - 0.780
-     - 0.845
+     - 0.782
+     - 0.739
+     - 0.873
+     - 0.785
+     - 0.849
    * - idd_uA at 1.8 V (at most 180)
      - 105.6
      - 101.8
@@ -111,38 +113,92 @@ current, which is held at 1.8 V.
    * - tail_dI_pct
      - 2.66
      - 4.52
-     - 2.41
+     - 2.42
      - 3.25
      - 1.99
-   * - viref_pd_V
+   * - viref_pd_V (0 to 1.62)
      - 0.670
      - 1.481
      - 0.686
      - 0.686
      - 0.608
-   * - range_vpp at CODE 0
-     - 0.218
+   * - gm_center_uS at CODE 0
+     - 41.6
+     - 42.1
+     - 39.4
+     - 41.9
+     - 40.0
+   * - range_vpp at CODE 0 (at least 0.5)
      - 0.219
-     - 0.795
-     - 0.150
+     - 0.215
+     - 0.799
+     - 0.146
      - 0.212
+   * - tail_dI_pct at CODE 0
+     - 2.08
+     - 3.01
+     - 1.78
+     - 2.66
+     - 1.67
+   * - gm_center_uS at CODE 15
+     - 94.2
+     - 100.4
+     - 80.0
+     - 106.2
+     - 88.6
+   * - range_vpp at CODE 15 (at least 0.5)
+     - 1.004
+     - 0.955
+     - 1.317
+     - 0.892
+     - 1.032
+   * - tail_dI_pct at CODE 15
+     - 3.77
+     - 7.25
+     - 3.68
+     - 4.40
+     - 2.60
 
 Over the 40 mismatch samples at tt, vout_cm_V lies between 0.893 and 0.906 V.
-The integrator's DC gain, Gm times rout, is about 80 at tt. Two CI runs of the
-same layout gave ranges up to 1 % apart (3 % at CODE 0); the cause is not found
-yet. At ss_cold,
-``signoff sim signoff/gm_cell.toml dc --corner ss_cold --samples 0 --at
-code=0,8,15`` gives tail_dI_pct of 3.01, 4.52 and 7.25 % at CODE 0, 8 and 15.
+The integrator's DC gain, Gm times rout, is about 80 at tt. The tails move by
+2 to 4.5 % over Vid = +-0.4 V at CODE 8, and by up to 7.2 % at ss_cold and
+CODE 15.
+
+A second CI run of the same commit on another clone gave every figure within
+0.15 % of these at CODE 8 and CODE 15. The ranges at CODE 0 moved by up to
+0.6 % (ff_cold, 0.1465 against 0.1456 Vpp). At CODE 0, Gm has its minimum at
+Vid = 0 and rises by 6 % (tt) to 10 % (ff_cold) towards Vid = +-0.2 V, so the
+5 % crossing lies on a shallow slope of 0.25 to 0.6 per volt of Vid. A change
+of 0.05 % in Gm(0) then moves the range by 1 to 2 %, and the figure carries
+that much uncertainty from the fit window alone. On the schematic, where the solver
+noise is far lower, windows of +-6 mV and +-30 mV give CODE 0 ranges 1.8 %
+apart at tt.
 
 Bench
 -----
 
-The dc bench (benches/dc.sp, written by laura/bench.tcl) ramps Vid from -0.6 V
-to +0.6 V in a transient of 1.2 ms, 2 mV per output point, with the outputs
-held at 0.9 V. The ramp stands in for a dc sweep because the sign-off runs
-ngspice in its HSPICE compatibility mode, in which a dc sweep solves every
-point from a cold start. On the extracted cell that took 60 to 330 s a run,
-and the ramp takes about 5 s. On the schematic at tt both give Gm of
-73.26 uA/V and a range of 0.785 Vpp. The tail currents are read from copies of
-the tails, driven by the cell's own VBN and source voltages, because the
-extracted netlist renames the cell's devices.
+The dc bench (benches/dc.sp, written by laura/bench.tcl) ramps Vid from -1 V
+to +1 V in a transient of 2 ms, 2 mV per output point, with the outputs held
+at 0.9 V. The ramp stands in for a dc sweep because the sign-off runs ngspice
+in its HSPICE compatibility mode, in which a dc sweep solves every point from
+a cold start. On the extracted cell that took 60 to 330 s a run, and the ramp
+takes about 12 s. The tail currents are read from copies of the tails, driven
+by the cell's own VBN and source voltages, because the extracted netlist
+renames the cell's devices.
+
+Gm at each point is the slope of a least-squares cubic fitted to Iout over
++-30 mV around it, and the range is twice the smaller Vid at which Gm first
+leaves 5 % of its value at Vid = 0. We fit rather than difference neighbouring
+points because of solver noise. Magic lists the lines of the RC netlist in a
+different order from one extraction of the same GDS to the next, and with KLU
+the noise on I(OUTP) - I(OUTN) depends on that order (0.16 nA rms in one
+order and 0.015 nA in another). Differences of 2 mV points turned that into
+ranges up to 4.6 % apart between two sign-off runs of the same source. The
+fit holds the range of a test curve within 0.2 % over 20 draws of 0.2 nA rms
+noise (tests/measure.test), where a +-20 mV window let it spread 0.6 %.
+
+A range that runs to the end of the sweep would only be a lower bound. The
+bench prints range_at_end, which is 1 when Gm stays in band up to either end,
+and the project rows range_inside_sweep and range_inside_sweep_codes require
+0 at codes 0, 8 and 15 at every corner. The old sweep of +-0.6 V was too short
+at ss_hot CODE 15, where the range is about 1.3 Vpp.
