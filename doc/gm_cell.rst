@@ -172,7 +172,12 @@ Vid = 0 and rises by 6 % (tt) to 10 % (ff_cold) towards Vid = +-0.2 V, so the
 of 0.05 % in Gm(0) then moves the range by 1 to 2 %, and the figure carries
 that much uncertainty from the fit window alone. On the schematic, where the solver
 noise is far lower, windows of +-6 mV and +-30 mV give CODE 0 ranges 1.8 %
-apart at tt.
+apart at tt. The same extracted netlist at ss_cold and CODE 0, run once as
+Magic wrote it and once with its lines shuffled (tests/shuffle_netlist.tcl,
+seed 7), gave 0.2147 and 0.2191 Vpp, 2 % apart. That case is kept in
+tests/measure.test and listed as a miss. Wider windows for Gm(0) brought it to
+about 0.5 % but moved the ff_cold CODE 0 range by 6 % or more on the
+schematic, so we kept +-30 mV.
 
 Bench
 -----

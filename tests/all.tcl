@@ -3,10 +3,37 @@ set testdir [file dirname [file normalize [info script]]]
 set shell [info nameofexecutable]
 set totals [dict create passed 0 failed 0 skipped 0]
 
+# A test listed as laura:miss:NAME in signoff/pending is a known miss: its
+# failure is printed and counted but does not fail the run. Once it passes,
+# the run fails until its row is removed.
+set listed {}
+set pending [file join $testdir .. signoff pending]
+if {[file isfile $pending]} {
+    set channel [open $pending r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^laura:miss:(\S+)} $line -> name]} {
+            lappend listed $name
+        }
+    }
+    close $channel
+}
+set failed_names {}
+set defined {}
+set broken 0
+
 foreach file [lsort [glob -nocomplain -directory $testdir *.test]] {
     set name [file tail $file]
     set status [catch {exec $shell $file {*}$argv 2>@1} output]
     puts $output
+
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    foreach miss $listed {
+        if {[regexp -line "^test [list $miss]\\s" $text]} {
+            lappend defined $miss
+        }
+    }
 
     # A file that dies before cleanupTests, or exits nonzero, counts as one
     # failure so that a broken file can never pass quietly.
@@ -14,17 +41,35 @@ foreach file [lsort [glob -nocomplain -directory $testdir *.test]] {
     if {![regexp -line $stats $output -> passed skipped failed]} {
         puts "$name: no test summary, counted as one failure"
         dict incr totals failed
+        incr broken
         continue
     }
     if {$status != 0 && $failed == 0} {
         puts "$name: exited with an error, counted as one failure"
         set failed 1
+        incr broken
+    }
+    foreach {line test} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
+        lappend failed_names $test
     }
     dict incr totals passed $passed
     dict incr totals skipped $skipped
     dict incr totals failed $failed
 }
 
+set unlisted [lmap test $failed_names {expr {$test in $listed ? [continue] : $test}}]
+set missed [lmap test $failed_names {expr {$test in $listed ? $test : [continue]}}]
+set mended [lmap test $defined {expr {$test in $failed_names ? [continue] : $test}}]
+if {[llength $missed] > 0} {
+    puts "missed, as listed in signoff/pending: [join $missed {, }]"
+}
+if {[llength $mended] > 0} {
+    puts "passed but still listed as laura:miss in signoff/pending: [join $mended {, }]"
+}
+if {[dict get $totals failed] != [llength $failed_names] + $broken} {
+    puts "the failed count does not match the failed tests found in the output"
+    incr broken
+}
 puts "[dict get $totals skipped] skipped"
 puts "[dict get $totals passed] passed, [dict get $totals failed] failed"
-exit [expr {[dict get $totals failed] == 0 ? 0 : 1}]
+exit [expr {[llength $unlisted] == 0 && [llength $mended] == 0 && $broken == 0 ? 0 : 1}]

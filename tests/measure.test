@@ -341,6 +341,19 @@ test noise-5 {neighbour differences spread more on the same draws} -body {
         [expr {[spread $cubic_difference $cubic_clean] > [spread $cubic_fit $cubic_clean]}]
 } -result {1 1}
 
+# The extracted cell at ss_cold and CODE 0, simulated with KLU and its netlist
+# lines in two orders. Gm(0) moves by 0.04 % between them, and the 5 % crossing
+# lies on a slope of 0.25 per volt, so the range moves by 2 %. Listed as a miss.
+test range-order-code0 {the fitted range at CODE 0 absorbs the noise of either line order} -body {
+    set ranges {}
+    foreach name {first_order shuffled} {
+        set table [read_table [file join $cases dc_code0_order $name.txt]]
+        lappend ranges [range_vpp [dict get $table vid] [dict get $table iout]]
+    }
+    set change [expr {100.0 * abs([lindex $ranges 1] / [lindex $ranges 0] - 1.0)}]
+    expr {$change < 0.5 ? "ok" : [format "%.4f and %.4f Vpp, %.2f %% apart" {*}$ranges $change]}
+} -result ok
+
 # tail current movement
 test tail-1 {unequal tails, both orders} -body {
     set square [tail $vid square 0.3]
