@@ -65,11 +65,10 @@ Figures
 -------
 
 Each figure below is from the run of ``signoff run signoff/gm_cell.toml`` by
-``.ci/run`` on a clean clone of commit 5fb028d, on the extracted gm_cell
+``.ci/run`` on a clean clone of commit 2f70796, on the extracted gm_cell
 (parasitics rc), at the corner's own supply, except the supply current, which
-is held at 1.8 V. The commits after it change no netlist, bench or
-measurement. The rows are at CODE 8 unless they name another code, and
-range_at_end is 0 in every run.
+is held at 1.8 V. The commits after it change only documents. The rows are at
+CODE 8 unless they name another code, and range_at_end is 0 in every run.
 
 .. list-table::
    :header-rows: 1
@@ -88,10 +87,10 @@ range_at_end is 0 in every run.
      - 69.3
    * - range_vpp (at least 0.5)
      - 0.782
-     - 0.739
+     - 0.740
      - 0.873
      - 0.785
-     - 0.849
+     - 0.850
    * - idd_uA at 1.8 V (at most 180)
      - 105.6
      - 101.8
@@ -113,7 +112,7 @@ range_at_end is 0 in every run.
    * - tail_dI_pct
      - 2.66
      - 4.52
-     - 2.42
+     - 2.41
      - 3.25
      - 1.99
    * - viref_pd_V (0 to 1.62)
@@ -129,11 +128,11 @@ range_at_end is 0 in every run.
      - 41.9
      - 40.0
    * - range_vpp at CODE 0 (at least 0.5)
-     - 0.219
-     - 0.215
+     - 0.220
+     - 0.216
      - 0.799
      - 0.146
-     - 0.212
+     - 0.213
    * - tail_dI_pct at CODE 0
      - 2.08
      - 3.01
@@ -148,7 +147,7 @@ range_at_end is 0 in every run.
      - 88.6
    * - range_vpp at CODE 15 (at least 0.5)
      - 1.004
-     - 0.955
+     - 0.954
      - 1.317
      - 0.892
      - 1.032
@@ -164,20 +163,11 @@ The integrator's DC gain, Gm times rout, is about 80 at tt. The tails move by
 2 to 4.5 % over Vid = +-0.4 V at CODE 8, and by up to 7.2 % at ss_cold and
 CODE 15.
 
-A second CI run of the same commit on another clone gave every figure within
-0.15 % of these at CODE 8 and CODE 15. The ranges at CODE 0 moved by up to
-0.6 % (ff_cold, 0.1465 against 0.1456 Vpp). At CODE 0, Gm has its minimum at
-Vid = 0 and rises by 6 % (tt) to 10 % (ff_cold) towards Vid = +-0.2 V, so the
-5 % crossing lies on a shallow slope of 0.25 to 0.6 per volt of Vid. A change
-of 0.05 % in Gm(0) then moves the range by 1 to 2 %, and the figure carries
-that much uncertainty from the fit window alone. On the schematic, where the solver
-noise is far lower, windows of +-6 mV and +-30 mV give CODE 0 ranges 1.8 %
-apart at tt. The same extracted netlist at ss_cold and CODE 0, run once as
-Magic wrote it and once with its lines shuffled (tests/shuffle_netlist.tcl,
-seed 7), gave 0.2147 and 0.2191 Vpp, 2 % apart. That case is kept in
-tests/measure.test and listed as a miss. Wider windows for Gm(0) brought it to
-about 0.5 % but moved the ff_cold CODE 0 range by 6 % or more on the
-schematic, so we kept +-30 mV.
+At CODE 0 the range is a fragile figure. Gm has its minimum at Vid = 0 and
+rises by 6 % (tt) to 10 % (ff_cold) towards Vid = +-0.2 V, so the 5 % crossing
+lies on a shallow slope of 0.25 to 0.6 per volt of Vid, and a change of 0.05 %
+in Gm(0) moves the range by 1 to 2 %. On the schematic, windows of +-6 mV and
++-30 mV give CODE 0 ranges 1.8 % apart at tt.
 
 Bench
 -----
@@ -187,20 +177,29 @@ to +1 V in a transient of 2 ms, 2 mV per output point, with the outputs held
 at 0.9 V. The ramp stands in for a dc sweep because the sign-off runs ngspice
 in its HSPICE compatibility mode, in which a dc sweep solves every point from
 a cold start. On the extracted cell that took 60 to 330 s a run, and the ramp
-takes about 12 s. The tail currents are read from copies of the tails, driven
+takes about 30 s. The tail currents are read from copies of the tails, driven
 by the cell's own VBN and source voltages, because the extracted netlist
 renames the cell's devices.
 
 Gm at each point is the slope of a least-squares cubic fitted to Iout over
 +-30 mV around it, and the range is twice the smaller Vid at which Gm first
-leaves 5 % of its value at Vid = 0. We fit rather than difference neighbouring
-points because of solver noise. Magic lists the lines of the RC netlist in a
-different order from one extraction of the same GDS to the next, and with KLU
-the noise on I(OUTP) - I(OUTN) depends on that order (0.16 nA rms in one
-order and 0.015 nA in another). Differences of 2 mV points turned that into
-ranges up to 4.6 % apart between two sign-off runs of the same source. The
-fit holds the range of a test curve within 0.2 % over 20 draws of 0.2 nA rms
-noise (tests/measure.test), where a +-20 mV window let it spread 0.6 %.
+leaves 5 % of its value at Vid = 0. The fit keeps solver noise out of the
+edge. It holds the range of a test curve within 0.2 % over 20 draws of 0.2 nA
+rms noise on Iout (tests/measure.test), where a +-20 mV window let it spread
+0.6 % and differences of neighbouring 2 mV points 2.9 %.
+
+Sign-off runs ngspice with its Sparse solver, not KLU. Magic lists the lines
+of the RC netlist in a different order from one extraction of the same GDS to
+the next, and with KLU the solution depended on that order. Two CI runs of
+the same source gave ranges up to 4.6 % apart with neighbour differences and
+0.6 % with the fit. We reran one extracted netlist as Magic wrote it and with
+its lines shuffled (tests/shuffle_netlist.tcl, seed 7). With KLU the ss_cold
+CODE 0 range came out at 0.2147 and 0.2191 Vpp, and the tt run of the
+shuffled netlist had not finished after 15 minutes, where the first order took
+12 s. With Sparse both orders gave 0.21557 Vpp at ss_cold CODE 0 and
+0.782249 Vpp at tt, and a run takes about 30 s. The KLU tables at ss_cold
+CODE 0 stay in tests/cases/dc_code0_order, and the fit does not bring those
+two within 0.5 %, a miss that is listed in signoff/pending.
 
 A range that runs to the end of the sweep would only be a lower bound. The
 bench prints range_at_end, which is 1 when Gm stays in band up to either end,
