@@ -57,9 +57,21 @@ foreach file [lsort [glob -nocomplain -directory $testdir *.test]] {
     dict incr totals failed $failed
 }
 
-set unlisted [lmap test $failed_names {expr {$test in $listed ? [continue] : $test}}]
-set missed [lmap test $failed_names {expr {$test in $listed ? $test : [continue]}}]
-set mended [lmap test $defined {expr {$test in $failed_names ? [continue] : $test}}]
+set unlisted {}
+set missed {}
+foreach test $failed_names {
+    if {$test in $listed} {
+        lappend missed $test
+    } else {
+        lappend unlisted $test
+    }
+}
+set mended {}
+foreach test $defined {
+    if {$test ni $failed_names} {
+        lappend mended $test
+    }
+}
 if {[llength $missed] > 0} {
     puts "missed, as listed in signoff/pending: [join $missed {, }]"
 }
