@@ -3,7 +3,7 @@ SIZES := designs/gm_cell.sizes
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 
-.PHONY: all pdk netlist benches layout build signoff test lock clean
+.PHONY: all pdk netlist benches layout build signoff characterise test lock clean
 
 all: signoff
 
@@ -26,6 +26,14 @@ build: pdk netlist benches layout
 
 signoff: build
 	signoff run signoff/gm_cell.toml -j $(JOBS)
+
+# What CI leaves out: IM3 beyond tt, THD under mismatch and the linearity study
+characterise: build
+	signoff sim signoff/gm_cell.toml im3 --corner ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS) \
+		--out build/characterise/im3
+	signoff sim signoff/characterise.toml thd --corner tt --samples 40 -j $(JOBS) \
+		--out build/characterise/thd_mismatch
+	tclsh study/linearity.tcl
 
 test: pdk
 	tclsh tests/all.tcl

@@ -4,10 +4,10 @@ namespace eval laura::measure {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-proc laura::measure::read_table {path} {
+proc laura::measure::read_table {path {label "dc table"}} {
     variable number_pattern
     if {![file isfile $path]} {
-        error "dc table $path: file not found"
+        error "$label $path: file not found"
     }
     set channel [open $path r]
     set lines [split [read $channel] \n]
@@ -27,10 +27,10 @@ proc laura::measure::read_table {path} {
         if {[llength $names] == 0} {
             foreach name $fields {
                 if {[regexp $number_pattern $name]} {
-                    error "dc table $path: line $lineno is not a header of vector names"
+                    error "$label $path: line $lineno is not a header of vector names"
                 }
                 if {[dict exists $table $name]} {
-                    error "dc table $path: column $name appears twice"
+                    error "$label $path: column $name appears twice"
                 }
                 dict set table $name {}
             }
@@ -40,25 +40,25 @@ proc laura::measure::read_table {path} {
 
         # data row
         if {[llength $fields] != [llength $names]} {
-            error "dc table $path: line $lineno has [llength $fields] fields, header has [llength $names]"
+            error "$label $path: line $lineno has [llength $fields] fields, header has [llength $names]"
         }
         foreach name $names value $fields {
             if {![regexp $number_pattern $value]} {
-                error "dc table $path: line $lineno, column $name: \"$value\" is not a number"
+                error "$label $path: line $lineno, column $name: \"$value\" is not a number"
             }
             set number [expr {double($value)}]
             if {abs($number) == Inf} {
-                error "dc table $path: line $lineno, column $name: \"$value\" overflows"
+                error "$label $path: line $lineno, column $name: \"$value\" overflows"
             }
             dict lappend table $name $number
         }
     }
 
     if {[llength $names] == 0} {
-        error "dc table $path: file is empty"
+        error "$label $path: file is empty"
     }
     if {[llength [dict get $table [lindex $names 0]]] == 0} {
-        error "dc table $path: no data rows"
+        error "$label $path: no data rows"
     }
     return $table
 }

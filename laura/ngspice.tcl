@@ -7,6 +7,9 @@ namespace eval laura::ngspice {
         ff_cold {process ff vdd 1.98 temp -40}
         ff_hot  {process ff vdd 1.98 temp 85}
     }
+
+    # the solver and shunts of signoff/gm_cell.toml
+    variable options "sparse rshunt=1e12"
 }
 
 proc laura::ngspice::library {} {
@@ -25,13 +28,15 @@ proc laura::ngspice::library {} {
 # the bench without its title line, its .param values replaced by PARAMS
 proc laura::ngspice::compose {bench corner includes {params {}}} {
     variable corners
+    variable options
     if {![dict exists $corners $corner]} {
         error "unknown corner $corner"
     }
     set setting [dict get $corners $corner]
     set lines [list "[lindex [split $bench \n] 0] ($corner)" \
         ".lib [library] [dict get $setting process]" \
-        ".option temp=[dict get $setting temp]"]
+        ".option temp=[dict get $setting temp]" \
+        ".option $options"]
     foreach path $includes {
         lappend lines ".include [file normalize $path]"
     }

@@ -1,0 +1,65 @@
+gm_cell thd bench
+* written by laura/bench.tcl from designs/gm_cell.sizes
+.param vdd=1.8 code=8 hd3_0p8=1
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+.csparam hd3_0p8={hd3_0p8}
+
+* supplies, enable, code and common mode
+vvdd vdd 0 {vdd}
+venable enable 0 1
+een en 0 enable 0 {vdd}
+vcode0 code0 0 {vdd*bit0}
+vcode1 code1 0 {vdd*bit1}
+vcode2 code2 0 {vdd*bit2}
+vcode3 code3 0 {vdd*bit3}
+vvcm vcm 0 0.9
+
+* differential sine around 0.9 V, peak v(peak), half amplitude for the first half period
+vunit unit 0 sin(0 1 10000000)
+venvelope envelope 0 pwl(0 0.5 5e-08 0.5 5.0001e-08 1)
+vpeak peak 0 0.25
+bvid vid 0 v = v(peak) * v(envelope) * v(unit)
+einp inp vcm vid 0 0.5
+einn inn vcm vid 0 -0.5
+
+* IREF from a PMOS mirror with its own enable, as in the bias block
+vbias_en bias_en 0 0
+xbias_en bias_on bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
+ibias bias_gate 0 5u
+xbias_ref bias_gate bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
+xbias_out iref bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
+
+* outputs on the cell's own MIM loads, DC held by the bench resistor
+rbench outp outn 500k
+
+xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* 0.5 Vpp
+tran 1e-09 3e-06 1.9e-06 1e-09
+linearize v(outp) v(outn) v(xdut.xcore.vc)
+let window = time[100,1100]
+let vod = v(outp)[100,1100] - v(outn)[100,1100]
+let vc = v(xdut.xcore.vc)[100,1100]
+setscale window
+wrdata thd_0p5.txt vod vc
+echo "0p5 10000000" > thd_runs.txt
+
+* 0.8 Vpp, at the codes that ask for it
+if hd3_0p8 > 0
+  alter vpeak dc = 0.4
+  tran 1e-09 3e-06 1.9e-06 1e-09
+  linearize v(outp) v(outn) v(xdut.xcore.vc)
+  let window = time[100,1100]
+  let vod = v(outp)[100,1100] - v(outn)[100,1100]
+  let vc = v(xdut.xcore.vc)[100,1100]
+  setscale window
+  wrdata thd_0p8.txt vod vc
+  echo "0p8 10000000" >> thd_runs.txt
+end
+.endc
+.end

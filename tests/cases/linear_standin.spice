@@ -1,0 +1,17 @@
+* linear stand-in for gm_cell: an ideal Gm of 73.22 uA/V split over the two outputs,
+* 1 MOhm a side to VCM and ideal 1.2 pF loads
+.subckt gm_cell INP INN OUTP OUTN VCM IREF EN CODE[0] CODE[1] CODE[2] CODE[3] VDD VSS
+gp VCM OUTP INP INN 36.61u
+gn VCM OUTN INN INP 36.61u
+rop OUTP VCM 1meg
+ron OUTN VCM 1meg
+cp OUTP VSS 1.2p
+cn OUTN VSS 1.2p
+riref IREF VSS 100k
+* the bench probes xcore.vc
+xcore VSS vc_probe
+.ends
+
+.subckt vc_probe VSS
+rvc vc VSS 1meg
+.ends
