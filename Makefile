@@ -33,7 +33,7 @@ characterise: build
 		--out build/characterise/im3
 	signoff sim signoff/characterise.toml thd --corner tt --samples 40 -j $(JOBS) \
 		--out build/characterise/thd_mismatch
-	tclsh study/linearity.tcl
+	tclsh study/linearity.tcl -j $(JOBS)
 
 test: pdk
 	tclsh tests/all.tcl

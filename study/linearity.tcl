@@ -1,0 +1,577 @@
+# Distortion of gm_cell against frequency and amplitude, and the bias nodes behind it (tt, CODE 8)
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root laura]
+package require laura
+
+namespace eval study {
+    variable root $::root
+    variable workers 4
+    variable folder [file join $root build study linearity]
+    variable sizes [laura::sizes::read [file join $root designs gm_cell.sizes]]
+    variable frequencies {1e6 3e6 10e6}
+    variable amplitudes {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+    variable probes {vc vbn vb_sh vb_ref sa1 sa2 sb1 sb2 sc1 sc2}
+    variable suspects {
+        vc_held        "VC held"                          {hold vc}
+        vbn_held       "VBN held"                         {hold vbn}
+        wells_held     "VB_SH and VB_REF held"            {hold {vb_sh vb_ref}}
+        source_caps    "source-net wiring C removed"      {netlist nocap}
+        vc_replayed    "VC held, its recorded ripple put back" {replay vc}
+        vc_vbn_held    "VC and VBN held"                  {hold {vc vbn}}
+        vc_wells_held  "VC, VB_SH and VB_REF held"        {hold {vc vb_sh vb_ref}}
+        vc_source_caps "VC held, source-net C removed"    {hold vc netlist nocap}
+        all_held       "all four held, source-net C removed" {hold {vc vbn vb_sh vb_ref} netlist nocap}
+        vc_bypass      "VC bypassed to VSS by 2 pF"       {bypass vc}
+    }
+    # A copy of the schematic with the degeneration devices at half W and half L:
+    # the same W/L, a quarter of the gate area
+    variable variants {
+        short_degen "degeneration at half W and half L" {degen_a {w 0.6 l 2 nf 1} degen_c {w 0.6 l 2 nf 1 series 2}}
+    }
+    variable bypass 2e-12
+    variable netlists [dict create]
+    variable pending {}
+    variable running 0
+    variable finished 0
+    variable runs [dict create]
+    variable commit ""
+}
+
+# netlists
+
+proc study::netlists {extracted} {
+    variable root
+    variable folder
+    variable netlists
+    dict set netlists schematic [dict create prefix xdut.xcore. includes \
+        [list [file join $root cells gm_cell.spice] [file join $root cells gm_core.spice]]]
+
+    variable sizes
+    variable variants
+    foreach {variant - groups} $variants {
+        set directory [file join $folder $variant]
+        laura::netlist::write [laura::circuit::build [dict merge $sizes $groups]] $directory \
+            "designs/gm_cell.sizes with [join [dict keys $groups] { and }] changed by study/linearity.tcl"
+        dict set netlists $variant [dict create prefix xdut.xcore. includes \
+            [list [file join $directory gm_cell.spice] [file join $directory gm_core.spice]]]
+    }
+
+    file mkdir $folder
+    set copy [file join $folder extracted.spice]
+    file copy -force $extracted $copy
+    dict set netlists extracted [dict create prefix xdut.xcore_ includes [list $copy]]
+
+    # Copy without the wiring capacitance of the six source nets. Coupling caps
+    # to the inputs and outputs go too, because they are wiring on those nets.
+    set channel [open $copy]
+    set lines [split [read $channel] \n]
+    close $channel
+    set pattern {^xcore_s[abc][12](__|$)}
+    set kept {}
+    set dropped 0.0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string match -nocase c* [lindex $fields 0]] && [llength $fields] >= 4
+                && ([regexp -nocase $pattern [lindex $fields 1]] || [regexp -nocase $pattern [lindex $fields 2]])} {
+            set dropped [expr {$dropped + [lindex $fields 3]}]
+            continue
+        }
+        lappend kept $line
+    }
+    set nocap [file join $folder extracted_nocap.spice]
+    set channel [open $nocap w]
+    puts $channel [join $kept \n]
+    close $channel
+    dict set netlists nocap [dict create prefix xdut.xcore_ includes [list $nocap] dropped $dropped]
+}
+
+# run list
+
+proc study::label {number} {
+    string map {. p} [format %g $number]
+}
+
+proc study::jobs {} {
+    variable netlists
+    variable frequencies
+    variable amplitudes
+    variable suspects
+    set jobs {}
+    foreach netlist {extracted schematic} {
+        if {![dict exists $netlists $netlist]} {
+            continue
+        }
+        set plain [dict create netlist $netlist bench mim frequency 10e6 amplitude 0.5 hold {} replay {}]
+        set baseline ${netlist}_mim_0p5
+        lappend jobs [dict merge $plain [list name $baseline]]
+
+        # Replays wait for the baseline, so they are listed early to start as soon as it ends.
+        foreach {suspect title change} $suspects {
+            if {[dict exists $change netlist] && $netlist ne "extracted"} {
+                continue
+            }
+            set job [dict merge $plain $change [list name ${netlist}_$suspect]]
+            if {[dict get $job replay] ne ""} {
+                dict set job after $baseline
+            }
+            lappend jobs $job
+        }
+
+        foreach frequency $frequencies {
+            lappend jobs [dict merge $plain [list name ${netlist}_held_[expr {int($frequency / 1e6)}]MHz \
+                bench held frequency $frequency]]
+        }
+        foreach amplitude $amplitudes {
+            if {$amplitude != 0.5} {
+                lappend jobs [dict merge $plain [list name ${netlist}_mim_[label $amplitude] amplitude $amplitude]]
+            }
+        }
+        lappend jobs [dict merge $plain [list name ${netlist}_static bench dc]]
+    }
+
+    variable variants
+    foreach {variant - -} $variants {
+        set plain [dict create netlist $variant bench mim frequency 10e6 amplitude 0.5 hold {} replay {}]
+        lappend jobs [dict merge $plain [list name ${variant}_mim_0p5]] \
+            [dict merge $plain [list name ${variant}_static bench dc]]
+    }
+    return $jobs
+}
+
+# decks
+
+proc study::deck {job} {
+    variable sizes
+    variable netlists
+    variable probes
+    variable folder
+    set netlist [dict get $netlists [dict get $job netlist]]
+    set source "designs/gm_cell.sizes, [dict get $job netlist] netlist"
+
+    if {[dict get $job bench] eq "dc"} {
+        set bench [laura::bench::dc $sizes $source]
+        set params {code 8}
+    } else {
+        set bench [laura::bench::thd $sizes $source [dict get $job frequency] [dict get $job bench]]
+        set params {code 8 hd3_0p8 0}
+        set peak [expr {[dict get $job amplitude] / 2.0}]
+        set bench [string map [list "vpeak peak 0 0.25" "vpeak peak 0 $peak"] $bench]
+
+        # probe columns
+        set nodes [lmap node $probes {string cat "v(xdut.xcore.$node)"}]
+        set names [lsearch -all -inline -not $probes vc]
+        set lets [lmap node $names {string cat "let $node = v(xdut.xcore.$node)\[100,1100\]"}]
+        regsub -all -line {^(\s*linearize [^\n]*) v\(xdut\.xcore\.vc\)$} $bench "\\1 $nodes" bench
+        regsub -all -line {^(\s*let vc = [^\n]*)$} $bench "\\1\n[join $lets \n]" bench
+        regsub -all -line {^(\s*wrdata thd_\S+ [^\n]*)$} $bench "\\1 $names" bench
+    }
+    set deck [laura::ngspice::compose $bench tt [dict get $netlist includes] $params]
+    if {![regexp -line {^\.option.* sparse} $deck]} {
+        regsub -line {^(\.lib .*)$} $deck "\\1\n.option sparse rshunt=1e12" deck
+    }
+
+    # An ideal source holds each node at its own operating point. It is tied on
+    # through 1 TOhm for the op, then the resistor is cut to 1 mOhm.
+    set elements {}
+    set controls {}
+    foreach node [dict get $job hold] {
+        lappend elements "rhold_$node xdut.xcore.$node hold_$node 1e12" "vhold_$node hold_$node 0 0"
+        lappend controls "let op_$node = v(xdut.xcore.$node)" "echo \"op_$node = \$&op_$node\"" \
+            "alter vhold_$node dc = op_$node" "alter rhold_$node = 1e-3"
+    }
+    if {[llength $controls]} {
+        set controls [list op {*}$controls]
+    }
+
+    # The baseline's recorded node voltage, ten whole periods, is played back
+    # from t = 0 and repeated, so it keeps its phase against the input sine.
+    foreach node [dict get $job replay] {
+        set table [laura::measure::read_table [file join $folder [dict get $job after] thd_0p5.txt] "thd table"]
+        set times [lindex [dict values $table] 0]
+        set start [lindex $times 0]
+        set points {}
+        foreach time $times value [dict get $table $node] {
+            lappend points [format "%.6e %.9g" [expr {$time - $start}] $value]
+        }
+        set rows {}
+        for {set i 0} {$i < [llength $points]} {incr i 8} {
+            lappend rows "+ [join [lrange $points $i $i+7]]"
+        }
+        lappend elements "rhold_$node xdut.xcore.$node hold_$node 1e-3" \
+            "vhold_$node hold_$node 0 pwl(" {*}$rows "+ ) r=0"
+    }
+
+    variable bypass
+    foreach node [expr {[dict exists $job bypass] ? [dict get $job bypass] : {}}] {
+        lappend elements "cbypass_$node xdut.xcore.$node 0 $bypass"
+    }
+
+    if {[llength $elements]} {
+        set deck [string map [list "\nxdut inp inn" "\n[join $elements \n]\nxdut inp inn"] $deck]
+    }
+    if {[llength $controls]} {
+        set deck [string map [list "\n* 0.5 Vpp\ntran" "\n[join $controls \n]\n* 0.5 Vpp\ntran"] $deck]
+    }
+    return [string map [list xdut.xcore. [dict get $netlist prefix]] $deck]
+}
+
+# worker pool
+
+proc study::launch {job} {
+    variable root
+    variable folder
+    variable running
+    variable runs
+    set name [dict get $job name]
+    set directory [file join $folder $name]
+    file delete -force $directory
+    set script [list apply {{path deck directory} {
+        lappend ::auto_path $path
+        package require laura
+        laura::ngspice::run $deck $directory
+    }} [file join $root laura] [deck $job] $directory]
+    set channel [open |[list [info nameofexecutable] << $script 2>@1] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list study::collect $channel $name]
+    dict set runs $name [dict create job $job start [clock milliseconds] output ""]
+    incr running
+}
+
+proc study::collect {channel name} {
+    variable runs
+    variable running
+    dict with runs $name {
+        append output [read $channel]
+    }
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel}]
+    dict set runs $name seconds [expr {([clock milliseconds] - [dict get $runs $name start]) / 1000.0}]
+    dict set runs $name status [expr {$failed ? "failed" : "done"}]
+    puts [format "%-28s %-6s %7.1f s" $name [dict get $runs $name status] [dict get $runs $name seconds]]
+    incr running -1
+    fill
+}
+
+proc study::ready {job} {
+    variable runs
+    if {![dict exists $job after]} {
+        return 1
+    }
+    set after [dict get $job after]
+    expr {[dict exists $runs $after status] && [dict get $runs $after status] eq "done"}
+}
+
+proc study::fill {} {
+    variable pending
+    variable running
+    variable workers
+    variable runs
+    variable finished
+    while {$running < $workers} {
+        set index [lsearch -exact [lmap job $pending {ready $job}] 1]
+        if {$index < 0} {
+            break
+        }
+        set job [lindex $pending $index]
+        set pending [lreplace $pending $index $index]
+        if {[catch {launch $job} message]} {
+            dict set runs [dict get $job name] [dict create job $job status failed seconds 0 output $message]
+        }
+    }
+    if {$running == 0} {
+        foreach job $pending {
+            dict set runs [dict get $job name] [dict create job $job status skipped seconds 0 output ""]
+        }
+        set pending {}
+        set finished 1
+    }
+}
+
+# figures
+
+proc study::figures {name} {
+    variable folder
+    variable runs
+    variable probes
+    variable amplitudes
+    set job [dict get $runs $name job]
+    set directory [file join $folder $name]
+    if {[dict get $job bench] eq "dc"} {
+        set table [laura::measure::read_table [file join $directory dc_sweep.txt]]
+        set result [dict create gm0 [expr {1e6 * [laura::measure::gm_center [dict get $table vid] [dict get $table iout]]}] \
+            range [laura::measure::range_vpp [dict get $table vid] [dict get $table iout]]]
+        foreach amplitude $amplitudes {
+            dict set result static $amplitude [laura::spectrum::static_harmonics \
+                [dict get $table vid] [dict get $table iout] [expr {$amplitude / 2.0}]]
+        }
+        return $result
+    }
+
+    set table [laura::measure::read_table [file join $directory thd_0p5.txt] "thd table"]
+    set times [lindex [dict values $table] 0]
+    set frequency [dict get $job frequency]
+    if {[dict get $job bench] eq "held"} {
+        set result [laura::spectrum::thd $times [dict get $table iout] $frequency 1]
+    } else {
+        set result [laura::spectrum::thd $times [dict get $table vod] $frequency]
+    }
+
+    # node amplitudes at f and 2f, in mV
+    set window [laura::spectrum::window $times [list $frequency] [expr {7 * $frequency}]]
+    set periods [lindex [dict get $window periods] 0]
+    foreach node $probes {
+        set pair [laura::spectrum::amplitudes [dict get $table $node] [dict get $window count] \
+            [list $periods [expr {2 * $periods}]]]
+        dict set result probe $node [lmap value $pair {expr {1e3 * $value}}]
+    }
+
+    # operating points the holds were set to
+    set log [file join $directory ngspice.txt]
+    if {[file isfile $log]} {
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        foreach {- node value} [regexp -all -inline -line {^op_(\w+) = (\S+)$} $text] {
+            dict set result held $node $value
+        }
+    }
+    return $result
+}
+
+# report
+
+proc study::db {name key} {
+    variable runs
+    if {![dict exists $runs $name figures $key]} {
+        return "-"
+    }
+    format %.1f [dict get $runs $name figures $key]
+}
+
+proc study::table {title header rows} {
+    set widths [lmap cell $header {string length $cell}]
+    foreach row $rows {
+        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
+    }
+    set lines [list $title ""]
+    foreach row [list $header {*}$rows] {
+        set cells [lmap width $widths cell $row {format %-${width}s $cell}]
+        lappend lines [string trimright [join $cells "  "]]
+    }
+    return [join $lines \n]\n
+}
+
+proc study::report {extracted} {
+    variable root
+    variable runs
+    variable netlists
+    variable frequencies
+    variable amplitudes
+    variable probes
+    variable suspects
+    set present [lmap netlist {extracted schematic} {
+        expr {[dict exists $netlists $netlist] ? $netlist : [continue]}
+    }]
+    variable commit
+    set text "gm_cell linearity study, tt, CODE 8, work tree at commit $commit\n"
+    append text "extracted netlist: $extracted\n"
+    if {[dict exists $netlists nocap]} {
+        append text [format "source-net wiring capacitance removed in the nocap copy: %.1f fF\n" \
+            [expr {1e15 * [dict get $netlists nocap dropped]}]]
+    }
+    append text \n
+
+    # frequency
+    set header {case}
+    foreach netlist $present {
+        lappend header "$netlist HD3" "$netlist THD"
+    }
+    set rows {}
+    set row {"static curve"}
+    foreach netlist $present {
+        foreach key {hd3_db thd_db} {
+            set name ${netlist}_static
+            lappend row [expr {[dict exists $runs $name figures static 0.5 $key] ?
+                [format %.1f [dict get $runs $name figures static 0.5 $key]] : "-"}]
+        }
+    }
+    lappend rows $row
+    foreach frequency $frequencies {
+        set mhz [expr {int($frequency / 1e6)}]
+        set row [list "held outputs, $mhz MHz"]
+        foreach netlist $present {
+            lappend row [db ${netlist}_held_${mhz}MHz hd3_db] [db ${netlist}_held_${mhz}MHz thd_db]
+        }
+        lappend rows $row
+    }
+    set row {"MIM load, 10 MHz"}
+    foreach netlist $present {
+        lappend row [db ${netlist}_mim_0p5 hd3_db] [db ${netlist}_mim_0p5 thd_db]
+    }
+    lappend rows $row
+    append text [table "Against frequency, 0.5 Vpp, dB of the output current" $header $rows] \n
+
+    # amplitude
+    set header {Vpp}
+    foreach netlist $present {
+        lappend header "$netlist HD3" "$netlist THD" "static HD3" "VC 2f mV"
+    }
+    set rows {}
+    foreach amplitude $amplitudes {
+        set row [list $amplitude]
+        foreach netlist $present {
+            set name ${netlist}_static
+            lappend row [db ${netlist}_mim_[label $amplitude] hd3_db] [db ${netlist}_mim_[label $amplitude] thd_db] \
+                [expr {[dict exists $runs $name figures static $amplitude hd3_db] ?
+                    [format %.1f [dict get $runs $name figures static $amplitude hd3_db]] : "-"}]
+            set name ${netlist}_mim_[label $amplitude]
+            lappend row [expr {[dict exists $runs $name figures probe vc] ?
+                [format %.3f [lindex [dict get $runs $name figures probe vc] 1]] : "-"}]
+        }
+        lappend rows $row
+    }
+    append text [table "Against amplitude, MIM load, 10 MHz, dB of the output current" $header $rows] \n
+
+    # probes
+    set header {node}
+    foreach netlist $present {
+        lappend header "$netlist f" "$netlist 2f"
+    }
+    set rows {}
+    foreach node $probes {
+        set row [list $node]
+        foreach netlist $present {
+            set name ${netlist}_mim_0p5
+            if {[dict exists $runs $name figures probe $node]} {
+                lappend row {*}[lmap value [dict get $runs $name figures probe $node] {format %.3f $value}]
+            } else {
+                lappend row - -
+            }
+        }
+        lappend rows $row
+    }
+    append text [table "Node amplitudes at 10 MHz and 20 MHz, MIM load, 0.5 Vpp, mV" $header $rows] \n
+
+    # suspects
+    set header {case}
+    foreach netlist $present {
+        lappend header "$netlist HD3" "$netlist THD" "$netlist VC 2f mV"
+    }
+    set rows {}
+    set held {}
+    foreach {suspect title -} [list mim_0p5 baseline {} {*}$suspects] {
+        set row [list $title]
+        foreach netlist $present {
+            set name ${netlist}_$suspect
+            set ripple [expr {[dict exists $runs $name figures probe vc] ?
+                [format %.3f [lindex [dict get $runs $name figures probe vc] 1]] : "-"}]
+            lappend row [db $name hd3_db] [db $name thd_db] $ripple
+            if {[dict exists $runs $name figures held]} {
+                dict for {node value} [dict get $runs $name figures held] {
+                    lappend held [format "%s %s at %.4f V" $name $node $value]
+                }
+            }
+        }
+        lappend rows $row
+    }
+    append text [table "Suspects, MIM load, 10 MHz, 0.5 Vpp, dB of the output current" $header $rows]
+    append text "\nheld at: [join $held {, }]\n\n"
+
+    # variants of the schematic, beside the schematic itself
+    variable variants
+    set rows {}
+    foreach {variant title -} [list schematic "schematic as sized" {} {*}$variants] {
+        set static ${variant}_static
+        set sine ${variant}_mim_0p5
+        set row [list $title]
+        foreach key {gm0 range} form {%.1f %.3f} {
+            lappend row [expr {[dict exists $runs $static figures $key] ?
+                [format $form [dict get $runs $static figures $key]] : "-"}]
+        }
+        lappend row [expr {[dict exists $runs $static figures static 0.5 hd3_db] ?
+            [format %.1f [dict get $runs $static figures static 0.5 hd3_db]] : "-"}]
+        lappend row [db $sine hd3_db] [db $sine thd_db] [expr {[dict exists $runs $sine figures probe vc] ?
+            [format %.3f [lindex [dict get $runs $sine figures probe vc] 1]] : "-"}]
+        lappend rows $row
+    }
+    append text [table "Variants of the schematic, tt, CODE 8, 0.5 Vpp" \
+        {case "Gm(0) uA/V" "range Vpp" "static HD3" "10 MHz HD3" "10 MHz THD" "VC 2f mV"} $rows] \n
+
+    # runs
+    set rows {}
+    foreach name [dict keys $runs] {
+        set run [dict get $runs $name]
+        set note [expr {[dict exists $run problem] ? [dict get $run problem] : ""}]
+        lappend rows [list $name [dict get $run status] [format %.1f [dict get $run seconds]] $note]
+    }
+    append text [table "Runs, ngspice wall time with $study::workers at once, one thread each" \
+        {run status seconds note} $rows]
+    return $text
+}
+
+# Without an argument the latest extraction at nominal tt is used, never a mismatch sample's
+proc study::extraction {} {
+    variable root
+    foreach pattern {build/characterise/*/spec/*/tt/cells.spice build/signoff/*/spec/*/tt/cells.spice} {
+        set found [glob -nocomplain -directory $root $pattern]
+        if {[llength $found]} {
+            return [lindex [lsort -command {apply {{a b} {expr {[file mtime $b] - [file mtime $a]}}}} $found] 0]
+        }
+    }
+    return ""
+}
+
+proc study::main {arguments} {
+    variable root
+    variable folder
+    variable pending
+    variable runs
+    variable commit
+    set commit [exec git -C $root log --oneline -1]
+    set changed [exec git -C $root status --porcelain -- cells designs laura benches]
+    if {$changed ne ""} {
+        append commit " (with local changes in [join [lsort -unique [lmap line [split $changed \n] {
+            lindex [file split [string range $line 3 end]] 0}]] {, }])"
+    }
+    variable workers
+    if {[lindex $arguments 0] eq "-j"} {
+        set workers [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+        if {![string is integer -strict $workers] || $workers < 1} {
+            error "usage: tclsh study/linearity.tcl ?-j N? ?extracted.spice?"
+        }
+    }
+    set extracted [expr {[llength $arguments] ? [file normalize [lindex $arguments 0]] : [extraction]}]
+    if {$extracted eq "" || ![file isfile $extracted]} {
+        error "no extracted gm_cell at tt: run make characterise or make signoff first, or name the netlist"
+    }
+    cd $root
+    file mkdir $folder
+    netlists $extracted
+    set pending [jobs]
+    fill
+    vwait study::finished
+
+    foreach name [dict keys $runs] {
+        if {[dict get $runs $name status] ne "done"} {
+            dict set runs $name problem [lindex [split [string trim [dict get $runs $name output]] \n] end]
+            continue
+        }
+        if {[catch {dict set runs $name figures [figures $name]} message]} {
+            dict set runs $name problem $message
+        }
+    }
+
+    set text [report $extracted]
+    puts $text
+    set channel [open [file join $folder report.txt] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    study::main $argv
+}
