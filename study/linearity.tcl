@@ -129,6 +129,11 @@ proc study::jobs {} {
         lappend jobs [dict merge $plain [list name ${netlist}_static bench dc]]
     }
 
+    foreach netlist {extracted schematic} {
+        lappend jobs [dict create name ${netlist}_vc_node netlist $netlist bench vcnode]
+    }
+    lappend jobs [dict create name gate_charge netlist schematic bench gate after schematic_mim_0p5]
+
     variable variants
     foreach {variant - -} $variants {
         set plain [dict create netlist $variant bench mim frequency 10e6 amplitude 0.5 hold {} replay {}]
@@ -148,6 +153,13 @@ proc study::deck {job} {
     set netlist [dict get $netlists [dict get $job netlist]]
     set source "designs/gm_cell.sizes, [dict get $job netlist] netlist"
 
+    if {[dict get $job bench] eq "gate"} {
+        return [laura::ngspice::compose [gate_deck $job] tt {}]
+    }
+    if {[dict get $job bench] eq "vcnode"} {
+        set deck [laura::ngspice::compose [vc_node_deck] tt [dict get $netlist includes] {code 8}]
+        return [string map [list xdut.xcore. [dict get $netlist prefix]] $deck]
+    }
     if {[dict get $job bench] eq "dc"} {
         set bench [laura::bench::dc $sizes $source]
         set params {code 8}
@@ -213,6 +225,106 @@ proc study::deck {job} {
         set deck [string map [list "\n* 0.5 Vpp\ntran" "\n[join $controls \n]\n* 0.5 Vpp\ntran"] $deck]
     }
     return [string map [list xdut.xcore. [dict get $netlist prefix]] $deck]
+}
+
+# The VC node at tt and CODE 8 with the inputs at 0.9 V and the outputs held:
+# its impedance at 2f from a 1 A ac current, then Gm at 1 kHz with VC forced to
+# its operating point and 10 mV either side.
+proc study::vc_node_deck {} {
+    variable sizes
+    return [string map [list @SUPPLIES@ [laura::bench::supplies] @REFERENCE@ [laura::bench::reference $sizes]] {gm_cell VC node bench
+.param vdd=1.8 code=8
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+
+@SUPPLIES@
+vinp inp vcm 0 ac 0
+vinn inn vcm 0 ac 0
+
+@REFERENCE@
+
+vholdp outp 0 0.9
+vholdn outn 0 0.9
+iprobe 0 xdut.xcore.vc dc 0 ac 1
+rforce xdut.xcore.vc force 1e12
+vforce force 0 0
+
+xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
+
+.control
+op
+let vc_op = v(xdut.xcore.vc)
+set vc_op = "$&vc_op"
+echo "vc_op_V = $vc_op"
+ac lin 1 20e6 20e6
+let z = mag(v(xdut.xcore.vc))
+let z_k = z / 1000
+echo "z_vc_kohm = $&z_k"
+
+alter iprobe ac = 0
+alter vinp ac = 0.5
+alter vinn ac = -0.5
+alter rforce = 1e-3
+foreach offset -0.01 0 0.01
+  let level = $vc_op + $offset
+  alter vforce dc = level
+  ac lin 1 1e3 1e3
+  let g = 1e6 * real(i(vholdp) - i(vholdn))
+  echo "gm_uS $offset = $&g"
+end
+.endc
+.end
+}]
+}
+
+# The degeneration devices alone, their gates on a source at VC and their
+# terminals driven as in the schematic's 0.5 Vpp run, with the means and the
+# amplitudes at f of that run. Gate current and the C stack's midpoint are kept
+# over five whole periods.
+proc study::gate_deck {job} {
+    variable sizes
+    variable runs
+    set baseline [figures [dict get $job after]]
+    set values [dict create]
+    foreach node {vc sa1 sa2 sc1 sc2} {
+        dict set values $node [dict get $baseline mean $node]
+        dict set values ${node}_f [expr {1e-3 * [lindex [dict get $baseline probe $node] 0]}]
+    }
+    set a [dict get $sizes degen_a]
+    set c [dict get $sizes degen_c]
+    if {[dict get $c series] != 2} {
+        error "gate deck: degen_c has [dict get $c series] devices in series, the deck draws 2"
+    }
+    set device_a "sky130_fd_pr__nfet_01v8 w=[expr {[dict get $a w] * [dict get $a nf]}] l=[dict get $a l] nf=[dict get $a nf]"
+    set device_c "sky130_fd_pr__nfet_01v8 w=[expr {[dict get $c w] * [dict get $c nf]}] l=[dict get $c l] nf=[dict get $c nf]"
+    dict with values {
+        return [subst {degeneration gate charge at 2f
+.param vdd=1.8
+vga vga 0 $vc
+vsa1 sa1 0 sin($sa1 $sa1_f 10e6)
+vsa2 sa2 0 sin($sa2 -$sa2_f 10e6)
+xmra sa1 vga sa2 0 $device_a
+vgc vgc 0 $vc
+vsc1 sc1 0 sin($sc1 $sc1_f 10e6)
+vsc2 sc2 0 sin($sc2 -$sc2_f 10e6)
+xmrc1 sc1 vgc mid 0 $device_c
+xmrc2 mid vgc sc2 0 $device_c
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1e-09 1e-06 4.99e-07 1e-09
+linearize i(vga) i(vgc) v(mid)
+let window = time\[1,501\]
+let ia = i(vga)\[1,501\]
+let ic = i(vgc)\[1,501\]
+let mid = v(mid)\[1,501\]
+setscale window
+wrdata gate.txt ia ic mid
+.endc
+.end
+}]
+    }
 }
 
 # worker pool
@@ -299,6 +411,40 @@ proc study::figures {name} {
     variable amplitudes
     set job [dict get $runs $name job]
     set directory [file join $folder $name]
+    if {[dict get $job bench] eq "vcnode"} {
+        set channel [open [file join $directory ngspice.txt]]
+        set text [read $channel]
+        close $channel
+        set result [dict create]
+        foreach key {vc_op_V z_vc_kohm} {
+            if {![regexp -line "^$key = (\\S+)\$" $text - value] || ![string is double -strict $value]} {
+                error "$name: no $key in the ngspice output"
+            }
+            dict set result $key $value
+        }
+        set gm {}
+        foreach offset {-0.01 0 0.01} {
+            if {![regexp -line "^gm_uS $offset = (\\S+)\$" $text - value] || ![string is double -strict $value]} {
+                error "$name: no Gm at a VC offset of $offset V in the ngspice output"
+            }
+            lappend gm $value
+        }
+        dict set result gm $gm
+        dict set result sensitivity [expr {([lindex $gm 2] - [lindex $gm 0]) / 0.02 / [lindex $gm 1]}]
+        return $result
+    }
+    if {[dict get $job bench] eq "gate"} {
+        set table [laura::measure::read_table [file join $directory gate.txt] "gate table"]
+        set times [lindex [dict values $table] 0]
+        set window [laura::spectrum::window $times {10e6} 30e6]
+        set periods [lindex [dict get $window periods] 0]
+        set result [dict create]
+        foreach column {ia ic mid} scale {1e9 1e9 1e3} {
+            dict set result $column [expr {$scale * [lindex [laura::spectrum::amplitudes \
+                [dict get $table $column] [dict get $window count] [list [expr {2 * $periods}]]] 0]}]
+        }
+        return $result
+    }
     if {[dict get $job bench] eq "dc"} {
         set table [laura::measure::read_table [file join $directory dc_sweep.txt]]
         set result [dict create gm0 [expr {1e6 * [laura::measure::gm_center [dict get $table vid] [dict get $table iout]]}] \
@@ -323,9 +469,10 @@ proc study::figures {name} {
     set window [laura::spectrum::window $times [list $frequency] [expr {7 * $frequency}]]
     set periods [lindex [dict get $window periods] 0]
     foreach node $probes {
-        set pair [laura::spectrum::amplitudes [dict get $table $node] [dict get $window count] \
-            [list $periods [expr {2 * $periods}]]]
-        dict set result probe $node [lmap value $pair {expr {1e3 * $value}}]
+        lassign [laura::spectrum::amplitudes [dict get $table $node] [dict get $window count] \
+            [list 0 $periods [expr {2 * $periods}]]] mean fundamental second
+        dict set result mean $node $mean
+        dict set result probe $node [list [expr {1e3 * $fundamental}] [expr {1e3 * $second}]]
     }
 
     # operating points the holds were set to
@@ -479,6 +626,34 @@ proc study::report {extracted} {
     }
     append text [table "Suspects, MIM load, 10 MHz, 0.5 Vpp, dB of the output current" $header $rows]
     append text "\nheld at: [join $held {, }]\n\n"
+
+    # VC ripple from the degeneration devices' gate charge. Pair B's device sees
+    # the swing of pair A's, so it is counted as a second A.
+    if {[dict exists $runs gate_charge figures]} {
+        set gate [dict get $runs gate_charge figures]
+        set injected [expr {2 * [dict get $gate ia] + [dict get $gate ic]}]
+        append text [format "Gate current at 2f: %.1f nA from a pair A device, %.1f nA from the C stack,\
+            whose midpoint moves by %.2f mV at 2f, %.1f nA in all with pair B\n\n" \
+            [dict get $gate ia] [dict get $gate ic] [dict get $gate mid] $injected]
+        set rows {}
+        foreach netlist $present {
+            set node ${netlist}_vc_node
+            set sine ${netlist}_mim_0p5
+            if {![dict exists $runs $node figures] || ![dict exists $runs $sine figures probe vc]} {
+                continue
+            }
+            set z [dict get $runs $node figures z_vc_kohm]
+            set sensitivity [dict get $runs $node figures sensitivity]
+            set ripple [lindex [dict get $runs $sine figures probe vc] 1]
+            lappend rows [list $netlist [format %.1f $z] [format %.2f [expr {$injected * $z * 1e-3}]] \
+                [format %.2f $ripple] [format %.2f $sensitivity] \
+                [format %.1f [laura::spectrum::db [expr {$sensitivity * $ripple * 1e-3 / 2}]]] \
+                [db $sine hd3_db] [db ${netlist}_vc_held hd3_db]]
+        }
+        append text [table "VC ripple budget, tt, CODE 8, 0.5 Vpp, 10 MHz" \
+            {netlist "|Z_VC(2f)| kOhm" "ripple from I x Z mV" "ripple run mV" "dlnGm/dVC 1/V"
+             "HD3 from ripple dB" "HD3 run dB" "HD3 VC held dB"} $rows] \n
+    }
 
     # variants of the schematic, beside the schematic itself
     variable variants
