@@ -9,7 +9,7 @@ namespace eval study {
     variable folder [file join $root build study linearity]
     variable sizes [laura::sizes::read [file join $root designs gm_cell.sizes]]
     variable frequencies {1e6 3e6 10e6}
-    variable amplitudes {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+    variable amplitudes {0.1 0.2 0.25 0.3 0.4 0.5 0.6 0.7 0.8}
     variable probes {vc vbn vb_sh vb_ref sa1 sa2 sb1 sb2 sc1 sc2}
     variable suspects {
         vc_held        "VC held"                          {hold vc}
@@ -96,7 +96,9 @@ proc study::jobs {} {
     variable frequencies
     variable amplitudes
     variable suspects
-    set jobs {}
+    # the two-tone runs are the longest, so they go first
+    set jobs [list [dict create name extracted_im3 netlist extracted bench im3] \
+        [dict create name schematic_im3 netlist schematic bench im3]]
     foreach netlist {extracted schematic} {
         if {![dict exists $netlists $netlist]} {
             continue
@@ -158,6 +160,10 @@ proc study::deck {job} {
     }
     if {[dict get $job bench] eq "vcnode"} {
         set deck [laura::ngspice::compose [vc_node_deck] tt [dict get $netlist includes] {code 8}]
+        return [string map [list xdut.xcore. [dict get $netlist prefix]] $deck]
+    }
+    if {[dict get $job bench] eq "im3"} {
+        set deck [laura::ngspice::compose [laura::bench::im3 $sizes $source] tt [dict get $netlist includes] {code 8}]
         return [string map [list xdut.xcore. [dict get $netlist prefix]] $deck]
     }
     if {[dict get $job bench] eq "dc"} {
@@ -433,6 +439,9 @@ proc study::figures {name} {
         dict set result sensitivity [expr {([lindex $gm 2] - [lindex $gm 0]) / 0.02 / [lindex $gm 1]}]
         return $result
     }
+    if {[dict get $job bench] eq "im3"} {
+        return [laura::spectrum::im3_figures $directory]
+    }
     if {[dict get $job bench] eq "gate"} {
         set table [laura::measure::read_table [file join $directory gate.txt] "gate table"]
         set times [lindex [dict values $table] 0]
@@ -581,6 +590,22 @@ proc study::report {extracted} {
         lappend rows $row
     }
     append text [table "Against amplitude, MIM load, 10 MHz, dB of the output current" $header $rows] \n
+
+    # two tones of 0.25 Vpp against one tone of the same amplitude
+    set rows {}
+    foreach netlist $present {
+        set name ${netlist}_im3
+        if {![dict exists $runs $name figures im3_db]} {
+            continue
+        }
+        set single [db ${netlist}_mim_0p25 hd3_db]
+        lappend rows [list $netlist [format %.1f [dict get $runs $name figures im3_db]] \
+            [format %.1f [dict get $runs $name figures im3_low_db]] \
+            [format %.1f [dict get $runs $name figures im3_high_db]] $single \
+            [expr {$single eq "-" ? "-" : [format %.1f [expr {$single + 20 * log10(3)}]]}]]
+    }
+    append text [table "IM3, tones at 10 and 10.1 MHz of 0.25 Vpp each, MIM load, dB of the output current" \
+        {netlist IM3 "at 9.9 MHz" "at 10.2 MHz" "HD3 at 0.25 Vpp" "HD3 + 9.5 dB"} $rows] \n
 
     # probes
     set header {node}
