@@ -181,11 +181,21 @@ proc laura::bench::thd {sizes source {fsig 10e6} {load mim} {points 100}} {
     set stop [value [expr {30 * $period}]]
     set half [value [expr {$period / 2}]]
     set edge [value [expr {$period / 2 + 1e-12}]]
+    set run {tran @STEP@ @STOP@ @SAVE@ @STEP@
+linearize @PROBES@ v(xdut.xcore.vc)
+let window = time[@FIRST@,@LAST@]
+let @COLUMN@
+let vc = v(xdut.xcore.vc)[@FIRST@,@LAST@]
+setscale window
+wrdata thd_@RUN@.txt @NAME@ vc
+echo "@RUN@ @FSIG@" @WRITE@ thd_runs.txt}
+    set first [string map {@RUN@ 0p5 @WRITE@ >} $run]
+    set second [join [lmap line [split [string map {@RUN@ 0p8 @WRITE@ >>} $run] \n] {string cat "  " $line}] \n]
     return [string map [list @SOURCE@ $source @SUPPLIES@ [supplies] @OUTPUT@ $output \
         @PROBES@ $probes @COLUMN@ $column @NAME@ $name \
         @REFERENCE@ [reference $sizes] @FSIG@ [value $fsig] \
         @STEP@ $step @SAVE@ $save @STOP@ $stop @FIRST@ $points @LAST@ [expr {11 * $points}] \
-        @HALF@ $half @EDGE@ $edge] {gm_cell thd bench
+        @HALF@ $half @EDGE@ $edge] [string map [list @RUN_0P5@ $first @RUN_0P8@ $second] {gm_cell thd bench
 * written by laura/bench.tcl from @SOURCE@
 .param vdd=1.8 code=8 hd3_0p8=1
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
@@ -213,30 +223,16 @@ set wr_singlescale
 set wr_vecnames
 
 * 0.5 Vpp
-tran @STEP@ @STOP@ @SAVE@ @STEP@
-linearize @PROBES@ v(xdut.xcore.vc)
-let window = time[@FIRST@,@LAST@]
-let @COLUMN@
-let vc = v(xdut.xcore.vc)[@FIRST@,@LAST@]
-setscale window
-wrdata thd_0p5.txt @NAME@ vc
-echo "0p5 @FSIG@" > thd_runs.txt
+@RUN_0P5@
 
 * 0.8 Vpp, at the codes that ask for it
 if hd3_0p8 > 0
   alter vpeak dc = 0.4
-  tran @STEP@ @STOP@ @SAVE@ @STEP@
-  linearize @PROBES@ v(xdut.xcore.vc)
-  let window = time[@FIRST@,@LAST@]
-  let @COLUMN@
-  let vc = v(xdut.xcore.vc)[@FIRST@,@LAST@]
-  setscale window
-  wrdata thd_0p8.txt @NAME@ vc
-  echo "0p8 @FSIG@" >> thd_runs.txt
+@RUN_0P8@
 end
 .endc
 .end
-}]
+}]]
 }
 
 # Two-tone bench at f1 and f1 + 100 kHz, 0.25 Vpp each. The window is one whole

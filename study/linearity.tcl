@@ -266,6 +266,8 @@ ac lin 1 20e6 20e6
 let z = mag(v(xdut.xcore.vc))
 let z_k = z / 1000
 echo "z_vc_kohm = $&z_k"
+let z_phase = 180 / pi * ph(v(xdut.xcore.vc))
+echo "z_vc_deg = $&z_phase"
 
 alter iprobe ac = 0
 alter vinp ac = 0.5
@@ -303,6 +305,14 @@ proc study::gate_deck {job} {
     }
     set device_a "sky130_fd_pr__nfet_01v8 w=[expr {[dict get $a w] * [dict get $a nf]}] l=[dict get $a l] nf=[dict get $a nf]"
     set device_c "sky130_fd_pr__nfet_01v8 w=[expr {[dict get $c w] * [dict get $c nf]}] l=[dict get $c l] nf=[dict get $c nf]"
+    set probes {}
+    foreach device {xmra xmrc1} {
+        foreach quantity {cgg vth gm gmbs} {
+            lappend probes "let value = @m.$device.msky130_fd_pr__nfet_01v8\[$quantity\]" \
+                "echo \"$device $quantity = \$&value\""
+        }
+    }
+    set probes [join $probes \n]
     dict with values {
         return [subst {degeneration gate charge at 2f
 .param vdd=1.8
@@ -317,6 +327,8 @@ xmrc1 sc1 vgc mid 0 $device_c
 xmrc2 mid vgc sc2 0 $device_c
 
 .control
+op
+$probes
 set wr_singlescale
 set wr_vecnames
 tran 1e-09 1e-06 4.99e-07 1e-09
@@ -422,7 +434,7 @@ proc study::figures {name} {
         set text [read $channel]
         close $channel
         set result [dict create]
-        foreach key {vc_op_V z_vc_kohm} {
+        foreach key {vc_op_V z_vc_kohm z_vc_deg} {
             if {![regexp -line "^$key = (\\S+)\$" $text - value] || ![string is double -strict $value]} {
                 error "$name: no $key in the ngspice output"
             }
@@ -451,6 +463,17 @@ proc study::figures {name} {
         foreach column {ia ic mid} scale {1e9 1e9 1e3} {
             dict set result $column [expr {$scale * [lindex [laura::spectrum::amplitudes \
                 [dict get $table $column] [dict get $window count] [list [expr {2 * $periods}]]] 0]}]
+        }
+        set channel [open [file join $directory ngspice.txt]]
+        set text [read $channel]
+        close $channel
+        foreach device {xmra xmrc1} {
+            foreach quantity {cgg vth gm gmbs} {
+                if {![regexp -line "^$device $quantity = (\\S+)\$" $text - value] || ![string is double -strict $value]} {
+                    error "$name: no $quantity of $device in the ngspice output"
+                }
+                dict set result op $device $quantity $value
+            }
         }
         return $result
     }
@@ -660,6 +683,29 @@ proc study::report {extracted} {
         append text [format "Gate current at 2f: %.1f nA from a pair A device, %.1f nA from the C stack,\
             whose midpoint moves by %.2f mV at 2f, %.1f nA in all with pair B\n\n" \
             [dict get $gate ia] [dict get $gate ic] [dict get $gate mid] $injected]
+
+        # square-law channel charge against the device model
+        set baseline [dict get $runs schematic_mim_0p5 figures]
+        set vc [dict get $baseline mean vc]
+        set omega [expr {2 * acos(-1.0) * 10e6}]
+        dict with gate op xmra {
+            set n [expr {1 + $gmbs / $gm}]
+            set swing [expr {1e-3 * ([lindex [dict get $baseline probe sa1] 0] + [lindex [dict get $baseline probe sa2] 0])}]
+            set overdrive [expr {$vc - ([dict get $baseline mean sa1] + [dict get $baseline mean sa2]) / 2 - $vth}]
+            set hand [expr {2 * $omega * $cgg * $n ** 2 * $swing ** 2 / (24 * $overdrive) * 1e9}]
+            append text [format "Pair A device: Cgg %.1f fF, Vth %.3f V, n %.2f, V0 %.3f V, Vd %.1f mV,\
+                hand gate current at 2f %.1f nA against %.1f nA\n" [expr {1e15 * $cgg}] $vth $n $overdrive \
+                [expr {1e3 * $swing}] $hand [dict get $gate ia]]
+        }
+        dict with gate op xmrc1 {
+            set n [expr {1 + $gmbs / $gm}]
+            set swing [expr {1e-3 * ([lindex [dict get $baseline probe sc1] 0] + [lindex [dict get $baseline probe sc2] 0]) / 2}]
+            set overdrive [expr {$vc - [dict get $baseline mean sc1] - $vth}]
+            set hand [expr {$n * $swing ** 2 / (4 * $overdrive) * 1e3}]
+            append text [format "C stack device: Vth %.3f V, n %.2f, V0 %.3f V, D %.1f mV,\
+                hand midpoint swing at 2f %.2f mV against %.2f mV\n\n" $vth $n $overdrive \
+                [expr {1e3 * $swing}] $hand [dict get $gate mid]]
+        }
         set rows {}
         foreach netlist $present {
             set node ${netlist}_vc_node
@@ -670,7 +716,7 @@ proc study::report {extracted} {
             set z [dict get $runs $node figures z_vc_kohm]
             set sensitivity [dict get $runs $node figures sensitivity]
             set ripple [lindex [dict get $runs $sine figures probe vc] 1]
-            lappend rows [list $netlist [format %.1f $z] [format %.2f [expr {$injected * $z * 1e-3}]] \
+            lappend rows [list $netlist [format "%.1f at %.0f deg" $z [dict get $runs $node figures z_vc_deg]] [format %.2f [expr {$injected * $z * 1e-3}]] \
                 [format %.2f $ripple] [format %.2f $sensitivity] \
                 [format %.1f [laura::spectrum::db [expr {$sensitivity * $ripple * 1e-3 / 2}]]] \
                 [db $sine hd3_db] [db ${netlist}_vc_held hd3_db]]
