@@ -97,8 +97,12 @@ of the plan in which nothing was simulated.
      - The thd bench prints current-referred figures, with harmonic k
        weighted by k, and the rows hold those. Voltage figures are printed
        as information.
-     - Not built yet. Comes with the thd bench (step 3), pending as
-       gm_cell:spec:thd_0p5.
+     - Covered now. The thd bench prints thd_0p5_db and hd3_0p5_db on the
+       output current beside the voltage figures. At tt and CODE 8 the
+       extracted cell gives -47.3 dB of current THD and -56.7 dB
+       of voltage THD (CI run of 7e52d1f). A cubic stand-in's voltage
+       HD3 is 9.54 dB below its current HD3 (tests/thdbench.test). The cell
+       misses the row, pending as gm_cell:spec:thd_0p5.
    * - R8
      - The 200 kOhm bench resistor on 1.2 pF adds a 100 ns time constant and
        the 50 mV input overdrives the CMFB, so a cell settling at 1.7 us
@@ -142,8 +146,11 @@ of the plan in which nothing was simulated.
        and the layout faults may not end within 60 minutes on 2 cores.
      - risk
      - Each bench is timed when it is added.
-     - The CI time is quoted in every closing note. It was first measured
-       with this cell.
+     - The CI time is quoted in every closing note. With the thd bench at
+       five corners and three codes and the im3 bench at tt, ``.ci/run``
+       took @CI_TIME@ on two cores (clean clone of @CI_COMMIT@). The im3
+       bench beyond tt and the THD Monte Carlo run from
+       ``make characterise`` instead.
    * - C1
      - At CODE 0 the range falls to about 0.71 of its CODE 8 value and HD3
        at 0.5 Vpp rises by about 6 dB, yet only wake-up is run over the
@@ -158,9 +165,12 @@ of the plan in which nothing was simulated.
        least 0.5 Vpp at CODE 0 and CODE 15) runs at every corner and is
        binding. Its miss is listed as gm_cell:spec:linear_range_codes with
        the figure, so the row fails CI once it has been met and is missed
-       again. Sizing for CODE 0 is the job of use case 1. The THD part
-       comes with the thd bench (step 3), which must run at codes 0, 8
-       and 15.
+       again. Sizing for CODE 0 is the job of use case 1. The project row
+       thd_0p5_codes runs the thd bench at CODE 0 and CODE 15 at every
+       corner beside the locked row at CODE 8. At tt the extracted cell
+       gives -42.4 dB at CODE 0, -47.3 dB at CODE 8 and -50.3 dB at CODE 15,
+       and the worst is -36.8 dB at ff_cold and CODE 0 (CI run of 7e52d1f).
+       The miss is pending as gm_cell:spec:thd_0p5_codes.
    * - C2
      - The power-down bench disables the IREF mirror of the bias block while
        the wake bench does not say when it turns on, so the two benches can

@@ -206,3 +206,155 @@ bench prints range_at_end, which is 1 when Gm stays in band up to either end,
 and the project rows range_inside_sweep and range_inside_sweep_codes require
 0 at codes 0, 8 and 15 at every corner. The old sweep of +-0.6 V was too short
 at ss_hot CODE 15, where the range is about 1.3 Vpp.
+
+Sine and two-tone benches
+-------------------------
+
+The thd bench (benches/thd.sp) drives a differential sine at 10 MHz around
+0.9 V into gm_cell, whose outputs integrate on their own 1.2 pF MIM loads, the
+filter's capacitive load. A 500 kOhm bench resistor across the outputs holds
+their differential DC. With rout near 1.1 MOhm a side at tt, it puts the pole
+of the output near 0.65 MHz, well below the signal. The first half period runs
+at half amplitude, so the integrators start at the middle of their swing and
+only the resistor's small phase error is left to settle. The transient runs
+30 periods with a fixed maximum step of a hundredth of a period (1 ns) and
+keeps periods 20 to 29 at 100 points a period, cut from linearize's output
+one period after saving starts, because linearize puts its first point at the
+start of saving.
+
+The figures are those of the output current, harmonics 2 to 7, as
+"Extending the linear range of the Gm cell to reduce distortion in Gm-C
+filters" defines THD (section 2-4-2). Read from the capacitor voltage,
+harmonic k is a k-th of its current, so the post-processing
+(laura/spectrum.tcl) multiplies it by k. The voltage figures (thd_0p5_v_db,
+hd3_0p5_v_db) are printed as information, and so is vc_2f_0p5_mV, the ripple
+of VC at twice the signal frequency, which sets most of the distortion (see
+the design note on linearity). The DFT runs on the exact bins of a window
+that must hold a whole number of periods on a uniform step. A window that
+does not, or a waveform whose drift over the window would leak more than
+-80 dB into the harmonics, is refused. The 0.8 Vpp run (hd3_0p8_db, a stretch
+row) runs only at CODE 8, and the rows at CODE 0 and CODE 15 leave it out.
+
+The im3 bench (benches/im3.sp) drives two tones at 10 and 10.1 MHz, 0.25 Vpp
+each, on the same load. After 2 us it keeps one whole period of the 100 kHz
+difference, 10 us, so both tones and both third-order products (9.9 and
+10.2 MHz) fall on whole bins. im3_db is the worse of the two products against
+its neighbouring tone, each referred to the output current by its frequency
+ratio. The two-tone run takes @IM3_TIME@ on the extracted cell, so sign-off
+runs it at tt and ``make characterise`` at the other four corners.
+
+The tests (tests/thdbench.test, tests/spectrum.test) hold the post-processing
+to closed forms and second simulations. A cubic stand-in for the cell gives
+HD3 = -50.118 dB against -50.184 dB from a3 A^2 / (4 a1), -42.077 against
+-42.144 dB at 0.8 Vpp, and IM3 -52.697 against -52.663 dB. A linear stand-in
+gives a floor of -113 dB. Gm from the fundamental at 20 mVpp on the schematic
+is 69.5 uA/V against the dc bench's 73.3 uA/V (the MIM capacitance taken from
+an .ac run, 1.2054 pF). HD3 of a 100 kHz sine on held outputs is -68.97 dB
+against -69.48 dB from the static curve, and halving the time step moves the
+schematic's 10 MHz HD3 from -46.068 to -46.106 dB.
+
+The sine and two-tone figures below are from the CI run of commit 7e52d1f,
+``.ci/run`` on a clean clone, on the extracted gm_cell at each corner's own
+supply. The rows are at CODE 8 unless they name another code. They are
+current-referred unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - thd_0p5_db (at most -50)
+     - -47.3
+     - -43.1
+     - -51.3
+     - -41.4
+     - -50.6
+   * - hd3_0p5_db
+     - -47.4
+     - -43.1
+     - -51.4
+     - -41.5
+     - -50.9
+   * - hd2_0p5_db
+     - -64.2
+     - -64.5
+     - -68.0
+     - -62.7
+     - -64.6
+   * - thd_0p5_v_db, on the capacitor
+     - -56.7
+     - -52.6
+     - -60.7
+     - -51.0
+     - -60.0
+   * - vc_2f_0p5_mV
+     - 2.39
+     - 3.25
+     - 1.71
+     - 3.65
+     - 1.83
+   * - thd_0p8_db
+     - -36.6
+     - -33.2
+     - -40.5
+     - -31.9
+     - -39.3
+   * - hd3_0p8_db (stretch, at most -69)
+     - -36.7
+     - -33.2
+     - -40.6
+     - -31.9
+     - -39.4
+   * - thd_0p5_db at CODE 0 (at most -50)
+     - -42.4
+     - -37.6
+     - -44.4
+     - -36.8
+     - -44.6
+   * - vc_2f_0p5_mV at CODE 0
+     - 3.57
+     - 5.25
+     - 2.28
+     - 5.87
+     - 2.56
+   * - thd_0p5_db at CODE 15 (at most -50)
+     - -50.3
+     - -47.6
+     - -58.3
+     - -44.4
+     - -52.7
+   * - vc_2f_0p5_mV at CODE 15
+     - 1.86
+     - 2.37
+     - 1.44
+     - 2.73
+     - 1.49
+   * - im3_db (stretch, at most -50)
+     - -61.9
+     - -55.1
+     - -63.4
+     - -56.7
+     - -63.9
+
+The IM3 figures beyond tt come from ``make characterise`` on the work tree of
+commit fbb514f (build/characterise/im3), whose cells and benches are the same
+as those of 7e52d1f.
+THD at 0.5 Vpp meets -50 dB at the hot corners at CODE 8, at tt and the hot
+corners at CODE 15, and nowhere at CODE 0. The worst figure is -36.8 dB at
+ff_cold and CODE 0. Across corners and
+codes the figure follows the ripple of VC at twice the signal frequency, which
+is largest at the cold corners and at CODE 0, where the VC branch carries half
+its CODE 8 current. The design note on linearity traces the distortion to that
+ripple.
+
+Over 40 fixed-seed mismatch samples at tt and CODE 8 (``make characterise``,
+signoff/characterise.toml, build/characterise/thd_mismatch), thd_0p5_db lies
+between -48.1 and -46.7 dB with a standard deviation of 0.38 dB, against
+-47.3 dB without mismatch, and vc_2f_0p5_mV between 2.17 and 2.61 mV. HD2,
+which mismatch alone makes, spreads from -71.1 to -59.8 dB and stays well
+below HD3. Mismatch therefore moves the figure by about 1 dB, far less than
+the corners do.
