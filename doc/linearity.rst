@@ -285,9 +285,9 @@ the two well biases nothing. The source-net wiring capacitance does nothing
 while VC ripples, but with VC held its removal gains another 3.4 dB, and with
 all four bias nodes held and the wiring removed the extracted cell reaches
 -57.6 dB, close to the schematic with VC held. What remains on the
-schematic with VC held, -58.4 dB against -69.5 dB static, is the frequency
-dependence of the devices' own capacitances at the source nodes, which this
-study does not take apart. A 2 pF capacitor from VC to VSS does as well as
+schematic with VC held, -58.4 dB against -69.5 dB static, is presumably the
+frequency dependence of the devices' own capacitances at the source nodes,
+which this study does not take apart. A 2 pF capacitor from VC to VSS does as well as
 an ideal VC (-52.6 against -52.4 dB on the extracted cell).
 
 Where the ripple comes from
@@ -309,8 +309,8 @@ does worse. Equal currents through the two halves put the midpoint below the
 average of its ends by n d^2 / (2 V0) for a swing of d on each end, so the
 midpoint moves at 2f by n D^2 / (4 V0), 7.62 mV for D = 87.0 mV and
 V0 = 0.304 V. The model gives 7.21 mV, which pulls the gates of both halves,
-and the stack injects 43.9 nA in all. With pair B's device counted as a second A, 90.8 nA
-goes into VC at 20 MHz.
+and the stack injects 43.9 nA in all. With pair B's device counted as a
+second A, 90.8 nA goes into VC at 20 MHz.
 
 VC is the top of two low-threshold diodes carrying 2 uA, loaded by the gates
 of the four degeneration devices. An .ac run of the cell with a current into
@@ -350,8 +350,7 @@ ripple alone gives is half of the sensitivity times the ripple.
 The product of current and impedance overestimates the ripple by about a
 third, because Z_VC is far from resistive at 20 MHz (-65 degrees on the
 schematic, -69 on the extracted cell) and the injections are not all in
-phase. The ripple alone accounts for the
-schematic's HD3 within 1 dB. On the extracted cell it and the rest
+phase. The ripple alone accounts for the schematic's HD3 within 1 dB. On the extracted cell it and the rest
 (-52.4 dB with VC held) give -47.6 dB if they add in quadrature, against
 -47.4 dB in the run.
 
@@ -419,8 +418,9 @@ designs/gm_cell.sizes with degen_a and degen_c changed):
      - -52.0
      - 1.34
 
-The ripple falls by less than four, because VC's impedance rises when its
-load falls, but the 10 MHz HD3 gains 6.5 dB. The short devices are no longer
+The ripple falls by 2.2 times, not four. VC's impedance at 20 MHz is mostly
+the gate capacitance of these devices, so it probably rises as their area
+falls, which this study did not measure. The 10 MHz HD3 gains 6.5 dB. The short devices are no longer
 long-channel, so their conductance and its curvature move, and the static
 curve loses the null of the shift. A resized cell must be balanced again.
 
