@@ -148,9 +148,13 @@ of the plan in which nothing was simulated.
      - Each bench is timed when it is added.
      - The CI time is quoted in every closing note. With the thd bench at
        five corners and three codes and the im3 bench at tt, ``.ci/run``
-       took @CI_TIME@ on two cores (clean clone of @CI_COMMIT@). The im3
-       bench beyond tt and the THD Monte Carlo run from
-       ``make characterise`` instead.
+       took 3485 s, 58 minutes, on two cores with nothing else running
+       (clean clone of 8a1b644). Each sine run took 226 to 246 s at CODE 8,
+       where it runs 0.5 and 0.8 Vpp, and 138 to 161 s at CODE 0 and 15,
+       and the two-tone run 572 s. The im3 bench beyond tt and the THD
+       Monte Carlo run from ``make characterise`` instead. The budget is
+       now nearly spent, so the wake bench's 80 transients need time freed
+       elsewhere before they go into CI.
    * - C1
      - At CODE 0 the range falls to about 0.71 of its CODE 8 value and HD3
        at 0.5 Vpp rises by about 6 dB, yet only wake-up is run over the

@@ -240,7 +240,7 @@ each, on the same load. After 2 us it keeps one whole period of the 100 kHz
 difference, 10 us, so both tones and both third-order products (9.9 and
 10.2 MHz) fall on whole bins. im3_db is the worse of the two products against
 its neighbouring tone, each referred to the output current by its frequency
-ratio. The two-tone run takes @IM3_TIME@ on the extracted cell, so sign-off
+ratio. The two-tone run takes 572 s on the extracted cell, so sign-off
 runs it at tt and ``make characterise`` at the other four corners.
 
 The tests (tests/thdbench.test, tests/spectrum.test) hold the post-processing
