@@ -150,7 +150,8 @@ of the plan in which nothing was simulated.
        five corners and three codes and the im3 bench at tt, ``.ci/run``
        took 3485 s on two cores with nothing else running (clean clone of
        8a1b644), and 4033 s, over the 60-minute budget, for bb6f8c9, which
-       changes only documents. The overrun is pending as laura:ci:time. Each sine run took 226 to 246 s at CODE 8,
+       changes only documents; the project's CI run of d728d4c took
+       2155 s, 36 minutes. Each sine run took 226 to 246 s at CODE 8,
        where it runs 0.5 and 0.8 Vpp, and 138 to 161 s at CODE 0 and 15,
        and the two-tone run 572 s. The im3 bench beyond tt and the THD
        Monte Carlo run from ``make characterise`` instead. The budget is
