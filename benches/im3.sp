@@ -25,11 +25,13 @@ einp inp vcm vid 0 0.5
 einn inn vcm vid 0 -0.5
 
 * IREF from a PMOS mirror with its own enable, as in the bias block
-vbias_en bias_en 0 0
+vref_on ref_on 0 1
+bbias_en bias_en 0 v = {vdd} * (1 - v(ref_on))
 xbias_en bias_on bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
-ibias bias_gate 0 5u
+gbias bias_gate 0 ref_on 0 5u
 xbias_ref bias_gate bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
-xbias_out iref bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
+xbias_out iref_src bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
+viref iref_src iref 0
 
 * outputs on the cell's own MIM loads, DC held by the bench resistor
 rbench outp outn 500k

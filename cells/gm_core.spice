@@ -36,11 +36,11 @@ XM1C_3 OUTN INP SC1 VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 XM1C_4 OUTN INP SC1 VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 XM2C_4 OUTP INN SC2 VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 XMDUM_M1C_4 VB_REF VB_REF VB_REF VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
-XMIR_1 VDD VCM VB_REF VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
-XMIR_2 VDD VCM VB_REF VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
-XMIR_3 VDD VCM VB_REF VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
-XMIR_4 VDD VCM VB_REF VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
-XMIR_5 VDD VCM VB_REF VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
+XMIR_1 MIR_D VCM VB_REF VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
+XMIR_2 MIR_D VCM VB_REF VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
+XMIR_3 MIR_D VCM VB_REF VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
+XMIR_4 MIR_D VCM VB_REF VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
+XMIR_5 MIR_D VCM VB_REF VB_REF sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 XMTA1_1 SA1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
 XMTA1_2 SA1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
 XMTA2_1 SA2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
@@ -150,4 +150,5 @@ XMPU3 CMX EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 XMCHG DLY ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 XMBST1 BST DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 XMBST2 VBN ENB BST VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
+XMIRS MIR_D ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 .ends gm_core

@@ -111,17 +111,22 @@ of the plan in which nothing was simulated.
      - The wake bench uses 10 kOhm across the outputs and Vid = 10 mV. It
        requires the output common mode within 0.9 V +- 50 mV at the reported
        time and the final reading within 2 % of the dc bench Gm.
-     - Not built yet. Comes with the wake bench (step 3), pending as
-       gm_cell:spec:wake_up.
+     - Covered now. The wake bench has both and times all 16 codes from
+       sleep. Its deck tolerances (RELTOL 1e-4, 20 ns step, Gear) were
+       halved once at ss_cold and moved the worst t_wake by 9 ns. The worst
+       is 0.609 us at ss_cold and CODE 0 on the extracted cell (runs quoted
+       in the design note on gm_cell). The final Gm matches the dc bench's
+       within 0.02 % at tt and CODE 8 once rout is accounted for.
    * - R9
      - At ss_cold and CODE 0 the DAC's 2.5 uA must charge about 4 pC on VBN,
        and wake-up takes 2.2 to 2.4 us.
      - medium
      - The sizer keeps a wake budget, and VBN gets a start-up boost for a
        fixed time after EN rises.
-     - Partly built. The cell has the boost, a PMOS pair fed for a time set
-       by a MOS capacitor after EN rises. The wake bench that measures it
-       comes in step 3.
+     - Covered for the boost. The cell has the boost, a PMOS pair fed for a
+       time set by a MOS capacitor after EN rises, and the extracted cell
+       wakes at CODE 0 in 0.609 us at ss_cold, its worst case. The sizer's
+       wake budget is not built yet.
    * - R10
      - With EN low and the IREF source on, the opened diode leaves an ideal
        5 uA source with no path and the pin sits at 108 V.
@@ -139,8 +144,11 @@ of the plan in which nothing was simulated.
      - low
      - No precharge is used. The CMFB restores the common mode after EN
        rises.
-     - Not built yet. The case that enters power-down during a 0.8 Vpp sine,
-       sleeps 20 us and wakes at ss_cold comes with the wake bench (step 3).
+     - Covered now. The rewake bench enters power-down at a peak of a
+       0.8 Vpp sine, opens the load for 20 us of sleep and wakes at CODE 0.
+       At ss_cold the output common mode has fallen to 0.763 V when EN rises
+       and t_wake is 0.542 us. The project row wake_after_sine holds it to
+       2 us at ss_cold.
    * - R12
      - CI with five corners, a 16-code wake bench, 40 Monte Carlo samples
        and the layout faults may not end within 60 minutes on 2 cores.
@@ -154,9 +162,10 @@ of the plan in which nothing was simulated.
        2155 s, 36 minutes. Each sine run took 226 to 246 s at CODE 8,
        where it runs 0.5 and 0.8 Vpp, and 138 to 161 s at CODE 0 and 15,
        and the two-tone run 572 s. The im3 bench beyond tt and the THD
-       Monte Carlo run from ``make characterise`` instead. The budget is
-       now nearly spent, so the wake bench's 80 transients need time freed
-       elsewhere before they go into CI.
+       Monte Carlo run from ``make characterise`` instead. The wake bench
+       runs its 16 codes in one deck of about 3 minutes per corner, and the
+       rewake case takes 75 s. The CI time with them is quoted in the
+       README.
    * - C1
      - At CODE 0 the range falls to about 0.71 of its CODE 8 value and HD3
        at 0.5 Vpp rises by about 6 dB, yet only wake-up is run over the
@@ -185,9 +194,10 @@ of the plan in which nothing was simulated.
      - The wake bench starts in the power-down state with the mirror
        disabled, and the mirror is enabled on the same edge as EN. The port
        table and the sequencer must give the same order.
-     - The wake bench is not built yet. The rule is stated in the README
-       beside the port table and in the reason of the pending row
-       gm_cell:spec:wake_up, which the wake bench will clear.
+     - Covered now. The pd and wake benches both start from the sleep
+       state with the reference source off, and the wake bench raises it on
+       the same edge as EN. The README states the rule beside the port table
+       for the enable sequencer, which is not built yet.
    * - C3
      - Every gm_core has its own CMFB and several outputs share a filter node
        (at 8 MHz and Q 1.5, C1 = 0.98 pF is driven by gm1 and gm5), so the

@@ -57,9 +57,10 @@ every code.
 
 With EN low, IREF is steered into a diode-connected dummy, the DAC's diode gate
 is pulled to VSS and disconnected from IREF, VBN, VC and both well biases are
-pulled to VSS, and PBIAS, CMX and CMY are pulled to VDD. When EN rises, a PMOS
-pair feeds VBN until a 8/8 um MOS capacitor, charged through a 0.42/8 um PMOS,
-turns it off. The wake bench that times this comes with use case 1's benches.
+pulled to VSS, and PBIAS, CMX and CMY are pulled to VDD. The replica follower
+MIR has its drain on VDD through a 1/0.15 um PMOS switch (MIRS, gate on ENB),
+which opens in power-down. When EN rises, a PMOS pair feeds VBN until a 8/8 um
+MOS capacitor, charged through a 0.42/8 um PMOS, turns it off.
 
 Figures
 -------
@@ -358,3 +359,155 @@ between -48.1 and -46.7 dB with a standard deviation of 0.38 dB, against
 which mismatch alone makes, spreads from -71.1 to -59.8 dB and stays well
 below HD3. Mismatch therefore moves the figure by about 1 dB, far less than
 the corners do.
+
+Power-down and wake-up
+----------------------
+
+The pd bench (benches/pd.sp) holds EN low with the bias block's reference
+source off, the inputs and VCM at 0.9 V and the outputs on their MIM loads.
+idd_pd_nA is the current into the cell's VDD pin plus the current into its
+IREF pin, which the bias block draws from the same supply. The bench also
+prints the same sum with VCM at 0 V (idd_pd_vcm0_nA) and, as information, the
+current into IREF with the reference source on (iref_pd_on_uA). Sign-off runs
+ngspice with rshunt = 1e12 Ohm, a resistor from every node to ground, and the
+post-processing prints the value from the run's own deck (rshunt_ohm). The
+shunts carry current of their own in sleep, so the deck repeats the first
+operating point with rshunt at 1e15 Ohm and prints the difference as
+shunt_pd_nA, 0.66 to 0.83 nA over the corners. Reading the floor from the node
+voltages of the operating point was tried first and came out low, because
+ngspice also shunts the internal drain and source nodes of every device
+without writing them (tests/pdbench.test).
+
+The first cell drew 44 to 74 uA in sleep with VCM at 0.9 V. The replica
+follower MIR, with its drain on VDD and its gate on VCM, kept conducting into
+MPDR, which pulls VB_REF to VSS. A PMOS switch now opens MIR's drain in
+power-down. With VCM at 0 V MIR is off anyway, and the figure was near the
+shunt floor before and after the change. The figures are from
+``signoff sim signoff/gm_cell.toml pd`` on the extracted cell, before and after
+the switch was added, on the work tree of commit f867592 with the pd bench
+added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - idd_pd_nA, without the switch
+     - 60019
+     - 44928
+     - 44012
+     - 73503
+     - 73789
+   * - idd_pd_nA (stretch, at most 100)
+     - 1.16
+     - 0.74
+     - 1.68
+     - 0.99
+     - 53.4
+   * - idd_pd_vcm0_nA, without the switch
+     - 0.83
+     - 0.73
+     - 0.83
+     - 0.92
+     - 1.16
+   * - idd_pd_vcm0_nA
+     - 0.84
+     - 0.72
+     - 0.85
+     - 0.92
+     - 1.19
+   * - shunt_pd_nA
+     - 0.75
+     - 0.66
+     - 0.67
+     - 0.83
+     - 0.82
+   * - iref_pd_on_uA
+     - 4.99
+     - 3.54
+     - 4.97
+     - 5.00
+     - 5.01
+
+Apart from the shunts, the sleep current is leakage, largest at ff_hot with 53 nA
+with VCM at 0.9 V against 1.2 nA with VCM at 0 V. At ss_cold the bench's own PMOS mirror runs out of
+headroom at 1.62 V with IREF near 1.48 V, so less than 5 uA flows into the pin
+there.
+
+The wake bench (benches/wake.sp) starts the cell in the pd bench's sleep
+state. EN and the reference source rise on the same 1 ns edge at 100 ns. Vid
+is 10 mV and 10 kOhm is placed across the outputs, so that the load's time
+constant stays near 6 ns and the CMFB is not overdriven. One deck runs the 16
+codes one after the other, each a 5 us transient. t_wake is the time from the
+EN edge to the last moment at which vod leaves 2 % of its final value or the
+output common mode leaves 0.9 V +- 50 mV, whichever is later. The final value
+is the mean of vod from 3 us to 5 us, which must itself stay within 0.2 %, and
+neither last exit may fall inside that window (laura/wake.tcl). The row takes
+the worst code.
+
+The band of 2 % is 40 to 100 uV of vod, against the 0.9 mV that the default
+RELTOL allows on a 0.9 V node, so the deck sets RELTOL to 1e-4 and a maximum
+step of 20 ns. It integrates with Gear, because trapezoidal steps of 20 ns
+rang by +-0.25 % on vod at ff_hot once the cell had settled, which failed the
+window's own 0.2 % test. At ss_cold, RELTOL of 5e-5 and a 10 ns step moved the
+worst t_wake from 0.609 to 0.618 us. Each corner's run takes about 3 minutes.
+
+Because the load is floating, it carries half of I(OUTP) - I(OUTN), and the
+post-processing reads Gm as 2 vod / (10 kOhm x 10 mV). rout of both sides
+shunts the load a little. At tt and CODE 8, gm_wake_c8_uS is 72.87 uA/V
+against 73.19 x 2183 / 2193 = 72.86 uA/V from the dc bench. A stand-in with
+an ideal Gm that turns on with a 200 ns time constant reads t_wake within
+0.5 ns of 200 ns x ln 50 (tests/wakebench.test).
+
+The wake figures are from ``signoff sim signoff/gm_cell.toml wake`` at every
+corner on the extracted cell, on the same work tree as the pd figures with the
+switch in place. CODE 0 is the slowest code at every corner, because its DAC
+current is the smallest, and CODE 15 the fastest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - t_wake_us, worst of 16 codes (at most 2)
+     - 0.499
+     - 0.609
+     - 0.467
+     - 0.473
+     - 0.316
+   * - t_wake_us at CODE 8
+     - 0.276
+     - 0.347
+     - 0.298
+     - 0.299
+     - 0.230
+   * - t_wake_us at CODE 15
+     - 0.224
+     - 0.277
+     - 0.257
+     - 0.219
+     - 0.201
+   * - gm_wake_c8_uS
+     - 72.87
+     - 76.46
+     - 65.06
+     - 79.46
+     - 68.96
+
+Sleep can start in the middle of a signal. The rewake bench (benches/rewake.sp)
+runs a 0.8 Vpp sine at 10 MHz on the thd bench's 500 kOhm load and drops EN
+and the reference source at a positive peak. The load is then opened, so the
+MIM loads keep what they hold, and the input falls to 10 mV. After 20 us of
+sleep the cell wakes into the wake bench's load at CODE 0. At ss_cold the
+outputs sit at 0.778 and 0.747 V when EN rises (common mode 0.763 V, 31.5 mV
+apart), and t_wake is 0.542 us, against 0.609 us from the clean sleep state.
+The project row wake_after_sine holds it to 2 us at ss_cold.
+

@@ -35,14 +35,19 @@ vvcm vcm 0 0.9
 }]
 }
 
-proc laura::bench::reference {sizes} {
+# The bias block is on while v(ref_on) is 1: its PMOS switch conducts and its own
+# reference current flows. With v(ref_on) at 0 both are off, as in the receiver's
+# sleep state. viref reads the current into the cell's IREF pin.
+proc laura::bench::reference {sizes {ref_on 1}} {
     set iref [laura::netlist::number [dict get $sizes iref_uA]]
-    return [string trimright [string map [list @IREF@ $iref] {* IREF from a PMOS mirror with its own enable, as in the bias block
-vbias_en bias_en 0 0
+    return [string trimright [string map [list @IREF@ $iref @REF_ON@ $ref_on] {* IREF from a PMOS mirror with its own enable, as in the bias block
+vref_on ref_on 0 @REF_ON@
+bbias_en bias_en 0 v = {vdd} * (1 - v(ref_on))
 xbias_en bias_on bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
-ibias bias_gate 0 @IREF@u
+gbias bias_gate 0 ref_on 0 @IREF@u
 xbias_ref bias_gate bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
-xbias_out iref bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
+xbias_out iref_src bias_gate bias_on vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
+viref iref_src iref 0
 }]]
 }
 
@@ -291,10 +296,224 @@ echo "im3 @F1@ @F2@" > im3_runs.txt
 }]
 }
 
+# Code bits as sources of 0 or 1 scaled to the supply, so that a deck can alter
+# the code between runs without re-reading its parameters
+proc laura::bench::code_sources {} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "vbit$bit bit$bit 0 0" "ecode$bit code$bit 0 bit$bit 0 {vdd}"
+    }
+    return [join $lines \n]
+}
+
+# Power-down bench: EN low and the bias block off, inputs and VCM at 0.9 V, outputs
+# left on the cell's MIM loads. vicell reads the cell's own supply current and viref
+# the current into its IREF pin, which the bias block draws from the same supply.
+# The last operating point repeats the first with the simulator's shunts from every
+# node made a thousand times weaker, so the difference is what they add to the figure.
+proc laura::bench::pd {sizes source} {
+    return [string map [list @SOURCE@ $source @REFERENCE@ [reference $sizes 0]] {gm_cell pd bench
+* written by laura/bench.tcl from @SOURCE@
+.param vdd=1.8 code=8
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+
+* supplies, EN low, code and common mode; the cell's supply through vicell
+vvdd vdd 0 {vdd}
+vicell vdd vdd_cell 0
+venable enable 0 0
+een en 0 enable 0 {vdd}
+vcode0 code0 0 {vdd*bit0}
+vcode1 code1 0 {vdd*bit1}
+vcode2 code2 0 {vdd*bit2}
+vcode3 code3 0 {vdd*bit3}
+vvcm vcm 0 0.9
+
+* inputs at the common mode
+einp inp vcm 0 0 0
+einn inn vcm 0 0 0
+
+@REFERENCE@
+
+xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd_cell 0 gm_cell
+
+.control
+* sleep with VCM at 0.9 V, as the receiver holds it
+op
+let idd_pd_nA = (i(vicell) + i(viref)) * 1e9
+set idd_pd = "$&idd_pd_nA"
+let icell_pd_nA = i(vicell) * 1e9
+let ivcm_pd_nA = -i(vvcm) * 1e9
+echo "idd_pd_nA = $&idd_pd_nA"
+echo "icell_pd_nA = $&icell_pd_nA"
+echo "ivcm_pd_nA = $&ivcm_pd_nA"
+
+* sleep with VCM at 0 V
+alter vvcm dc = 0
+op
+let idd_pd_vcm0_nA = (i(vicell) + i(viref)) * 1e9
+echo "idd_pd_vcm0_nA = $&idd_pd_vcm0_nA"
+
+* EN still low with the bias block's source on: the current into the IREF pin
+alter vvcm dc = 0.9
+alter vref_on dc = 1
+op
+let iref_pd_on_uA = i(viref) * 1e6
+let icell_pd_ref_on_nA = i(vicell) * 1e9
+echo "iref_pd_on_uA = $&iref_pd_on_uA"
+echo "icell_pd_ref_on_nA = $&icell_pd_ref_on_nA"
+
+* the first sleep state with rshunt at 1e15
+alter vref_on dc = 0
+option rshunt=1e15
+op
+let idd_pd_weak_shunt_nA = (i(vicell) + i(viref)) * 1e9
+let shunt_pd_nA = $idd_pd - idd_pd_weak_shunt_nA
+echo "idd_pd_weak_shunt_nA = $&idd_pd_weak_shunt_nA"
+echo "shunt_pd_nA = $&shunt_pd_nA"
+.endc
+.end
+}]
+}
+
+# Wake bench: the cell sleeps as in the pd bench until EN and the bias block's
+# source rise together at @TEN@ s (1 ns edge). Vid is 10 mV, the load 10 kOhm across the
+# outputs. One run per code, all 16 in one deck; each table holds vod and the
+# output common mode. The first line of wake_runs.txt gives the edge, the start of
+# the settled window that sets the final value, Vid and the load; each further
+# line a code and its table. The band of 2 % is 40 to 100 uV of vod, so RELTOL
+# is 1e-4. Gear integration is used because trapezoidal steps of 20 ns rang by
+# +-0.25 % on vod at ff_hot once the cell had settled.
+proc laura::bench::wake {sizes source {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
+    set ten 1e-07
+    set edge [value [expr {$ten + 1e-9}]]
+    set pwl "pwl(0 0 $ten 0 $edge 1)"
+    set runs {}
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+            error "code \"$code\" is not 0 to 15"
+        }
+        set table [format wake_%02d.txt $code]
+        lappend runs "* CODE $code"
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend runs "alter vbit$bit dc = [expr {($code >> $bit) & 1}]"
+        }
+        lappend runs "tran 10n 5u 0 20n" \
+            "let vod = v(outp) - v(outn)" \
+            "let vcm_out = (v(outp) + v(outn)) / 2" \
+            "wrdata $table vod vcm_out" \
+            "echo \"$code $table\" >> wake_runs.txt"
+    }
+    return [string map [list @SOURCE@ $source @PWL@ $pwl @TEN@ $ten @CODES@ [code_sources] \
+        @REFERENCE@ [reference $sizes $pwl] @RUNS@ [join $runs \n]] {gm_cell wake bench
+* written by laura/bench.tcl from @SOURCE@
+.param vdd=1.8
+
+* supplies; EN rises with the bias block's source
+vvdd vdd 0 {vdd}
+venable enable 0 @PWL@
+een en 0 enable 0 {vdd}
+@CODES@
+vvcm vcm 0 0.9
+
+* Vid = 10 mV around 0.9 V
+vvid vid 0 0.01
+einp inp vcm vid 0 0.5
+einn inn vcm vid 0 -0.5
+
+@REFERENCE@
+
+* 10 kOhm across the outputs
+rload outp outn 10k
+
+xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
+
+.control
+option reltol=1e-4 method=gear
+set wr_singlescale
+set wr_vecnames
+echo "wake t_en=@TEN@ settled=3e-06 vid=0.01 rload=10000" > wake_runs.txt
+@RUNS@
+.endc
+.end
+}]
+}
+
+# Wake after a sleep entered mid-signal: a 0.8 Vpp sine at 10 MHz runs on the
+# 500 kOhm bench load of the thd bench until EN and the bias block fall at a
+# positive peak. The load is then opened, so that the MIM loads keep what they
+# held, and the input drops to the wake bench's 10 mV for 20 us of sleep. EN and
+# the source rise again with the 10 kOhm load of the wake bench. The tables are
+# those of the wake bench, at one code.
+proc laura::bench::rewake {sizes source {code 0}} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "code \"$code\" is not 0 to 15"
+    }
+    set sleep 1.025e-06
+    set wake 2.1025e-05
+    set falls "pwl(0 1 $sleep 1 [value [expr {$sleep + 1e-9}]] 0 $wake 0 [value [expr {$wake + 1e-9}]] 1)"
+    set bits {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend bits "alter vbit$bit dc = [expr {($code >> $bit) & 1}]"
+    }
+    return [string map [list @SOURCE@ $source @CODES@ [code_sources] @ENABLE@ $falls \
+        @REFERENCE@ [reference $sizes $falls] @BITS@ [join $bits \n] @CODE@ $code \
+        @TABLE@ [format wake_%02d.txt $code] @SLEEP@ $sleep \
+        @SLEEP_EDGE@ [value [expr {$sleep + 1e-9}]] @WAKE@ $wake \
+        @WAKE_EDGE@ [value [expr {$wake + 1e-9}]]] {gm_cell rewake bench
+* written by laura/bench.tcl from @SOURCE@
+.param vdd=1.8
+
+* supplies; EN and the bias block's source fall at @SLEEP@ s and rise at @WAKE@ s
+vvdd vdd 0 {vdd}
+venable enable 0 @ENABLE@
+een en 0 enable 0 {vdd}
+@CODES@
+vvcm vcm 0 0.9
+
+* 0.8 Vpp at 10 MHz (half amplitude for the first half period) until the sleep edge, then 10 mV
+vunit unit 0 sin(0 1 10000000)
+venvelope envelope 0 pwl(0 0.5 5e-08 0.5 5.0001e-08 1)
+vsine sine 0 pwl(0 1 @SLEEP@ 1 @SLEEP_EDGE@ 0)
+bvid vid 0 v = 0.4 * v(envelope) * v(unit) * v(sine) + 0.01 * (1 - v(sine))
+einp inp vcm vid 0 0.5
+einn inn vcm vid 0 -0.5
+
+@REFERENCE@
+
+* 500 kOhm across the outputs while the sine runs, open in sleep, 10 kOhm after the wake edge
+vbefore before 0 pwl(0 1 @SLEEP@ 1 @SLEEP_EDGE@ 0)
+vafter after 0 pwl(0 0 @WAKE@ 0 @WAKE_EDGE@ 1)
+bload outp outn i = (v(outp) - v(outn)) * (v(before) / 500e3 + v(after) / 10e3)
+
+xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
+
+.control
+option reltol=1e-4 method=gear
+set wr_singlescale
+set wr_vecnames
+echo "wake t_en=@WAKE@ settled=2.4e-05 vid=0.01 rload=10000" > wake_runs.txt
+@BITS@
+tran 10n 26u 0 20n
+let vod = v(outp) - v(outn)
+let vcm_out = (v(outp) + v(outn)) / 2
+wrdata @TABLE@ vod vcm_out
+echo "@CODE@ @TABLE@" >> wake_runs.txt
+meas tran outp_at_wake find v(outp) at=@WAKE@
+meas tran outn_at_wake find v(outn) at=@WAKE@
+let vcm_at_wake_V = (outp_at_wake + outn_at_wake) / 2
+let vod_at_wake_V = outp_at_wake - outn_at_wake
+echo "vcm_at_wake_V = $&vcm_at_wake_V"
+echo "vod_at_wake_V = $&vod_at_wake_V"
+.endc
+.end
+}]
+}
+
 proc laura::bench::write {sizes directory source} {
     file mkdir $directory
     set written {}
-    foreach name {dc thd im3} {
+    foreach name {dc thd im3 pd wake rewake} {
         set path [file join $directory $name.sp]
         set channel [open $path w]
         puts -nonewline $channel [$name $sizes $source]

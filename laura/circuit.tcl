@@ -94,7 +94,7 @@ proc laura::circuit::core_devices {sizes} {
     lappend devices {*}[quad $sizes centre centre_dummy ref VB_REF 6 \
         {name M1C d OUTN g INP s SC1} {name M2C d OUTP g INN s SC2}]
     set col 0
-    lappend devices {*}[group $sizes replica MIR $nfet VDD VCM VB_REF VB_REF ref 2 col]
+    lappend devices {*}[group $sizes replica MIR $nfet MIR_D VCM VB_REF VB_REF ref 2 col]
 
     # tails and bias sinks on VBN
     set col 0
@@ -182,7 +182,9 @@ proc laura::circuit::core_devices {sizes} {
         lappend devices {*}[group $sizes $group $name $pfet $d $g VDD VDD nwell 0 col]
     }
 
-    # PMOS mirrors of the DAC, enable logic and VBN boost
+    # PMOS mirrors of the DAC, enable logic and VBN boost. MIRS opens the replica
+    # follower's drain in power-down, where MPDR holds VB_REF at VSS and the follower
+    # would otherwise conduct from VCM.
     set col 0
     foreach {name group d g s} {
         MPD pmos_diode PBIAS PBIAS VDD
@@ -196,6 +198,7 @@ proc laura::circuit::core_devices {sizes} {
         MCHG boost_charge DLY ENB VDD
         MBST1 boost BST DLY VDD
         MBST2 boost VBN ENB BST
+        MIRS replica_switch MIR_D ENB VDD
     } {
         lappend devices {*}[group $sizes $group $name $pfet $d $g $s VDD nwell 1 col]
     }

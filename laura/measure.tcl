@@ -204,6 +204,15 @@ proc laura::measure::gm_center {vid iout} {
     return [slope_at $vid $iout 0.0]
 }
 
+# Input-referred offset: the Vid that nulls Iout, from Iout(0) and Gm(0)
+proc laura::measure::offset {vid iout} {
+    set gm [gm_center $vid $iout]
+    if {!($gm > 0)} {
+        error "Gm(0) is $gm, so the offset is undefined"
+    }
+    return [expr {-[value_at_zero $vid $iout] / $gm}]
+}
+
 # Walks from Vid = 0 towards one end (step +1 or -1) and returns |Vid| where
 # |Gm/Gm(0) - 1| first exceeds tol, and 1 if the walk reached the end in band.
 proc laura::measure::band_edge {vid gm g0 tol step} {
@@ -295,6 +304,7 @@ proc laura::measure::figures {path} {
     }
     return [dict create \
         gm_center_uS [expr {[gm_center $vid $iout] * 1e6}] \
+        offset_mV [expr {[offset $vid $iout] * 1e3}] \
         range_vpp [dict get $band range_vpp] \
         range_at_end [dict get $band range_at_end] \
         tail_dI_pct [tail_dI_pct $vid $tails]]

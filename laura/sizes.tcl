@@ -8,7 +8,7 @@ namespace eval laura::sizes {
         dac_unit dac_switch steer iref_dummy pulldown inverter_n inverter_p
         boost_cap boost_charge_reset
         pmos_diode pmos_vbn pmos_vc pmos_shift cmfb_diode load
-        pullup boost boost_charge
+        pullup boost boost_charge replica_switch
     }
     variable device_fields {w l nf}
     variable scalars {iref_uA load_cap_pF}

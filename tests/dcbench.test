@@ -86,7 +86,7 @@ set cell_figures [dict merge [laura::ngspice::figures $cell_log] \
 
 test dc-cell-figures {the bench prints every figure of the measurement table} -body {
     lsort [dict keys $cell_figures]
-} -result {gm_center_uS idd_uA range_at_end range_vpp rout_kohm tail_dI_pct viref_pd_V vout_cm_V}
+} -result {gm_center_uS idd_uA offset_mV range_at_end range_vpp rout_kohm tail_dI_pct viref_pd_V vout_cm_V}
 
 test dc-iref-path {with EN low IREF keeps a DC path between 0 V and VDD} -body {
     set value [dict get $cell_figures viref_pd_V]

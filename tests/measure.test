@@ -389,7 +389,24 @@ test tail-6 {no tail columns} -body {
 test figures-1 {figures of a synthetic table} -body {
     set figures [figures [file join $cases dc_ok dc_sweep.txt]]
     dict map {name value} $figures {format %.4f $value}
-} -result {gm_center_uS 120.0000 range_vpp 0.6308 range_at_end 0.0000 tail_dI_pct 0.4800}
+} -match regexp -result {^gm_center_uS 120.0000 offset_mV -?0.0000 range_vpp 0.6308 range_at_end 0.0000 tail_dI_pct 0.4800$}
+
+# Offsets by hand: Iout = 100u ((v - vos) - (v - vos)^3 / 6) crosses zero at
+# exactly vos, and Gm there is 100 uS, so both signs read back as vos. On the
+# 2 mV sweep Gm(0) differs from the slope at vos by under 0.01 %.
+proc offset_iout {vid vos} {
+    lmap v $vid {expr {100e-6 * (($v - $vos) - ($v - $vos)**3 / 6.0)}}
+}
+
+test offset-1 {a positive and a negative offset read back with their signs} -body {
+    set vid [sweep 1.0 0.002]
+    lmap vos {0.003 -0.003} {format %.4f [expr {[offset $vid [offset_iout $vid $vos]] * 1e3}]}
+} -result {3.0000 -3.0000}
+
+test offset-2 {an inverted Gm leaves the offset undefined} -body {
+    set vid [sweep 1.0 0.002]
+    offset $vid [lmap current [offset_iout $vid 0.003] {expr {-$current}}]
+} -returnCodes error -match glob -result {Gm(0) is -*, so the offset is undefined}
 
 proc run_dcpost {dir} {
     set saved [array get ::env SIGNOFF_DIR]
@@ -406,10 +423,11 @@ proc run_dcpost {dir} {
 
 test dcpost-1 {prints the figures} -body {
     run_dcpost [file join $cases dc_ok]
-} -result {0 {gm_center_uS = 120
+} -match regexp -result {^0 \{gm_center_uS = 120
+offset_mV = (-?[0-9.]+e-1[0-9]|0)
 range_vpp = 0.630769
 range_at_end = 0
-tail_dI_pct = 0.48}}
+tail_dI_pct = 0.48\}$}
 
 test dcpost-2 {SIGNOFF_DIR not set} -body {
     run_dcpost ""

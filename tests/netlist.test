@@ -88,7 +88,7 @@ test sizes-decimal {only plain decimal numbers pass the syntax check} -body {
 
 test sizes-twice-group {a group given twice is named with both lines} -body {
     laura::sizes::read [file join $cases sizes_twice_group.sizes]
-} -returnCodes error -match glob -result {*sizes_twice_group.sizes line 43: tail_c is given twice (first on line 13)}
+} -returnCodes error -match glob -result {*sizes_twice_group.sizes line 44: tail_c is given twice (first on line 13)}
 
 test sizes-twice-field {a field given twice in a group is named} -body {
     laura::sizes::read [file join $cases sizes_twice_field.sizes]
@@ -126,8 +126,8 @@ test sizes-load-just-past-high {a stated load 1.03 % above the drawn one is refu
 test bench-iref {the bench's reference current comes from iref_uA} -body {
     set sizes [laura::sizes::read [file join $cases sizes_first.sizes]]
     dict set sizes iref_uA 4.5
-    regexp -line -inline {^ibias .*$} [laura::bench::dc $sizes test]
-} -result {{ibias bias_gate 0 4.5u}}
+    regexp -line -inline {^gbias .*$} [laura::bench::dc $sizes test]
+} -result {{gbias bias_gate 0 ref_on 0 4.5u}}
 
 # command line
 test laura-unknown-command {an unknown command is named before the usage} -body {
@@ -160,10 +160,11 @@ test netlist-generator-line {each netlist names its generator first} -body {
 # 36 input units and dummies, 5 replica units, 15 tail and bias sinks, 4 degeneration,
 # 2 VC diode, 1 shift device, 4 CMFB inputs, 31 DAC units, 5 DAC switches, 2 steering,
 # 8 IREF dummy units, 5 pull-downs, 1 inverter, 2 start-up devices, 12 PMOS loads and
-# CMFB diodes, 10 PMOS mirror units, 1 inverter, 3 pull-ups, 3 start-up devices
+# CMFB diodes, 10 PMOS mirror units, 1 inverter, 3 pull-ups, 3 start-up devices and the
+# replica drain switch
 test netlist-core-count {gm_core has every device of the first sizes} -body {
     llength [instances $core]
-} -result 150
+} -result 151
 
 test netlist-core-kinds {device kinds of gm_core} -body {
     set count [dict create]
@@ -171,7 +172,7 @@ test netlist-core-kinds {device kinds of gm_core} -body {
         dict incr count [lindex [words $line] 5]
     }
     lsort -stride 2 $count
-} -result {sky130_fd_pr__nfet_01v8 119 sky130_fd_pr__nfet_01v8_lvt 2 sky130_fd_pr__pfet_01v8 29}
+} -result {sky130_fd_pr__nfet_01v8 119 sky130_fd_pr__nfet_01v8_lvt 2 sky130_fd_pr__pfet_01v8 30}
 
 test netlist-core-pins {the subcircuit line carries the 13 pins in order} -body {
     lrange [words [lsearch -inline -regexp $core {^\.subckt}]] 2 end

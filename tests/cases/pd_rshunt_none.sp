@@ -1,0 +1,3 @@
+gm_cell pd bench (tt)
+.option seed=1 sparse
+.end

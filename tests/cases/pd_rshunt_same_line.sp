@@ -1,0 +1,3 @@
+gm_cell pd bench (tt)
+.option sparse rshunt=1e12 rshunt=1e9
+.end

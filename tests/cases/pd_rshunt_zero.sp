@@ -1,0 +1,3 @@
+gm_cell pd bench (tt)
+.option sparse rshunt=0
+.end

@@ -21,7 +21,7 @@ The cell is changed by editing designs/gm_cell.sizes, a dict of device groups (w
 
 The project needs the machine's `signoff` command, which judges DRC, LVS, RC extraction and every row of the specification on the extracted cells. `make` runs `signoff run signoff/gm_cell.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with the measured figure in the reason, and the cell is not yet released. Such a run exits 0, so read the last line, not the exit status.
 
-signoff/gm_cell.toml includes signoff/gm_cell.limits.toml, an exact copy of the locked limits, and adds the two cells, the benches and the project's own rows. The dc bench measures Gm, the range, the supply current and the output common mode. The thd bench drives a 10 MHz sine into the cell's own MIM loads and gives THD and HD3 of the output current at 0.5 and 0.8 Vpp, and the im3 bench gives the third-order products of two tones at 10 and 10.1 MHz. The benches are described in doc/gm_cell.rst. The lock check compares that copy with ../shared/lock, so it needs the shared folder beside the clone. Without it the check is N/A.
+signoff/gm_cell.toml includes signoff/gm_cell.limits.toml, an exact copy of the locked limits, and adds the two cells, the benches and the project's own rows. The dc bench measures Gm, the range, the supply current and the output common mode. The thd bench drives a 10 MHz sine into the cell's own MIM loads and gives THD and HD3 of the output current at 0.5 and 0.8 Vpp, and the im3 bench gives the third-order products of two tones at 10 and 10.1 MHz. The pd bench measures the sleep current, the wake bench times the wake-up from sleep at all 16 codes, and the rewake bench wakes the cell after a sleep entered during a 0.8 Vpp sine. The dc bench also runs 40 fixed-seed mismatch samples at tt for Gm, the range, the offset and the output common mode. The benches are described in doc/gm_cell.rst. The lock check compares that copy with ../shared/lock, so it needs the shared folder beside the clone. Without it the check is N/A.
 
 Every figure of a run lands in build/signoff/gm_cell/spec/values.csv, and the table of rows against limits in build/signoff/gm_cell/spec/table.md. One bench can be rerun on its own, for example at one corner and two codes:
 
@@ -43,7 +43,7 @@ Every figure of a run lands in build/signoff/gm_cell/spec/values.csv, and the ta
 
 CODE is a plain input. No register holds it yet, so the user drives it, and the dc bench sets CODE 8 unless a row asks for another code.
 
-IREF must always have a DC path: with EN low the cell steers it into a dummy diode. The sleep state we design for also turns off the bias block's IREF mirror, which is enabled on the same edge as EN. The power-down bench, the wake bench and the enable sequencer are not written yet. Each of them must keep that order, so that one sleep state meets both the power-down and the wake-up rows.
+IREF must always have a DC path: with EN low the cell steers it into a dummy diode. The sleep state we design for also turns off the bias block's IREF mirror, which is enabled on the same edge as EN. The pd and wake benches keep that order, so that one sleep state meets both the power-down and the wake-up rows, and the enable sequencer, which is not written yet, must keep it too. VCM stays at 0.9 V while the cell sleeps.
 
 The design, its operating point and the figures of the first cell are in doc/. The review findings and how each one is covered are in doc/design_review.rst.
 
@@ -51,7 +51,7 @@ The design, its operating point and the figures of the first cell are in doc/. T
 
 | path | contents |
 |---|---|
-| laura/ | the Tcl package: sizes, circuit, netlist, bench, layout, measure (dc figures), spectrum (THD and IM3), ngspice |
+| laura/ | the Tcl package: sizes, circuit, netlist, bench, layout, measure (dc figures), spectrum (THD and IM3), wake (wake-up time), power (the sleep current's shunt floor), ngspice |
 | bin/laura | `laura netlist`, `laura benches`, `laura layout`, each with an optional sizes file, and `laura gds`, which runs the layout scripts through Magic |
 | designs/ | size dicts; gm_cell.sizes is the one that is built |
 | cells/ | generated SPICE netlists of gm_core and gm_cell |
