@@ -296,13 +296,15 @@ echo "im3 @F1@ @F2@" > im3_runs.txt
 }]
 }
 
-# Code bits as sources of 0 or 1 scaled to the supply, so that a deck can alter
-# the code between runs without re-reading its parameters
-proc laura::bench::code_sources {} {
-    set lines {}
+# Supplies with EN driven by ENABLE (0 to 1) and code bits as sources of 0 or 1
+# scaled to the supply, so that a deck can alter the code between runs without
+# re-reading its parameters
+proc laura::bench::switched_supplies {enable} {
+    set lines [list "vvdd vdd 0 {vdd}" "venable enable 0 $enable" "een en 0 enable 0 {vdd}"]
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines "vbit$bit bit$bit 0 0" "ecode$bit code$bit 0 bit$bit 0 {vdd}"
     }
+    lappend lines "vvcm vcm 0 0.9"
     return [join $lines \n]
 }
 
@@ -404,17 +406,13 @@ proc laura::bench::wake {sizes source {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
             "wrdata $table vod vcm_out" \
             "echo \"$code $table\" >> wake_runs.txt"
     }
-    return [string map [list @SOURCE@ $source @PWL@ $pwl @TEN@ $ten @CODES@ [code_sources] \
+    return [string map [list @SOURCE@ $source @PWL@ $pwl @TEN@ $ten @SUPPLIES@ [switched_supplies $pwl] \
         @REFERENCE@ [reference $sizes $pwl] @RUNS@ [join $runs \n]] {gm_cell wake bench
 * written by laura/bench.tcl from @SOURCE@
 .param vdd=1.8
 
 * supplies; EN rises with the bias block's source
-vvdd vdd 0 {vdd}
-venable enable 0 @PWL@
-een en 0 enable 0 {vdd}
-@CODES@
-vvcm vcm 0 0.9
+@SUPPLIES@
 
 * Vid = 10 mV around 0.9 V
 vvid vid 0 0.01
@@ -456,7 +454,7 @@ proc laura::bench::rewake {sizes source {code 0}} {
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend bits "alter vbit$bit dc = [expr {($code >> $bit) & 1}]"
     }
-    return [string map [list @SOURCE@ $source @CODES@ [code_sources] @ENABLE@ $falls \
+    return [string map [list @SOURCE@ $source @SUPPLIES@ [switched_supplies $falls] \
         @REFERENCE@ [reference $sizes $falls] @BITS@ [join $bits \n] @CODE@ $code \
         @TABLE@ [format wake_%02d.txt $code] @SLEEP@ $sleep \
         @SLEEP_EDGE@ [value [expr {$sleep + 1e-9}]] @WAKE@ $wake \
@@ -465,11 +463,7 @@ proc laura::bench::rewake {sizes source {code 0}} {
 .param vdd=1.8
 
 * supplies; EN and the bias block's source fall at @SLEEP@ s and rise at @WAKE@ s
-vvdd vdd 0 {vdd}
-venable enable 0 @ENABLE@
-een en 0 enable 0 {vdd}
-@CODES@
-vvcm vcm 0 0.9
+@SUPPLIES@
 
 * 0.8 Vpp at 10 MHz (half amplitude for the first half period) until the sleep edge, then 10 mV
 vunit unit 0 sin(0 1 10000000)

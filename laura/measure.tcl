@@ -4,14 +4,20 @@ namespace eval laura::measure {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-proc laura::measure::read_table {path {label "dc table"}} {
-    variable number_pattern
+# Lines of a text file, or an error that names it
+proc laura::measure::read_lines {path label} {
     if {![file isfile $path]} {
         error "$label $path: file not found"
     }
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
+    return $lines
+}
+
+proc laura::measure::read_table {path {label "dc table"}} {
+    variable number_pattern
+    set lines [laura::measure::read_lines $path $label]
 
     set names {}
     set table [dict create]

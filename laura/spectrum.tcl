@@ -267,12 +267,7 @@ proc laura::spectrum::static_harmonics {vid iout amplitude {points 1024}} {
 proc laura::spectrum::read_runs {path frequencies} {
     variable name_pattern
     variable number_pattern
-    if {![file isfile $path]} {
-        error "run list $path: file not found"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [laura::measure::read_lines $path "run list"]
 
     set runs {}
     set names {}

@@ -15,12 +15,7 @@ namespace eval laura::wake {
 proc laura::wake::read_runs {path} {
     variable header_keys
     variable number_pattern
-    if {![file isfile $path]} {
-        error "run list $path: file not found"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [laura::measure::read_lines $path "run list"]
 
     set result [dict create]
     set runs {}
