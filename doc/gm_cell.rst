@@ -65,10 +65,11 @@ MOS capacitor, charged through a 0.42/8 um PMOS, turns it off.
 Figures
 -------
 
-Each figure below is from the run of ``signoff run signoff/gm_cell.toml`` by
-``.ci/run`` on a clean clone of commit 2f70796, on the extracted gm_cell
-(parasitics rc), at the corner's own supply, except the supply current, which
-is held at 1.8 V. The commits after it change only documents. The rows are at
+Each figure below is from ``signoff sim signoff/gm_cell.toml dc --samples 0
+--at code=0,8,15`` at every corner on the work tree of commit b5be4e1, on the
+extracted gm_cell (parasitics rc), at the corner's own supply, except the
+supply current, which is held at 1.8 V. The figures that are sign-off rows are
+identical in the run of ``.ci/run`` on a clean clone of b5be4e1. The rows are at
 CODE 8 unless they name another code, and range_at_end is 0 in every run.
 
 .. list-table::
@@ -82,15 +83,15 @@ CODE 8 unless they name another code, and range_at_end is 0 in every run.
      - ff_hot
    * - gm_center_uS (60 to 90)
      - 73.2
-     - 76.9
+     - 76.8
      - 65.4
      - 79.8
-     - 69.3
+     - 69.2
    * - range_vpp (at least 0.5)
-     - 0.782
-     - 0.740
-     - 0.873
-     - 0.785
+     - 0.783
+     - 0.742
+     - 0.874
+     - 0.786
      - 0.850
    * - idd_uA at 1.8 V (at most 180)
      - 105.6
@@ -113,27 +114,33 @@ CODE 8 unless they name another code, and range_at_end is 0 in every run.
    * - tail_dI_pct
      - 2.66
      - 4.52
-     - 2.41
-     - 3.25
+     - 2.42
+     - 3.26
      - 1.99
+   * - offset_mV
+     - -0.0033
+     - -0.0038
+     - -0.0043
+     - -0.0026
+     - -0.0026
    * - viref_pd_V (0 to 1.62)
      - 0.670
      - 1.481
      - 0.686
-     - 0.686
-     - 0.608
+     - 0.685
+     - 0.607
    * - gm_center_uS at CODE 0
      - 41.6
-     - 42.1
+     - 42.0
      - 39.4
      - 41.9
      - 40.0
    * - range_vpp at CODE 0 (at least 0.5)
-     - 0.220
-     - 0.216
-     - 0.799
-     - 0.146
-     - 0.213
+     - 0.219
+     - 0.215
+     - 0.800
+     - 0.145
+     - 0.212
    * - tail_dI_pct at CODE 0
      - 2.08
      - 3.01
@@ -142,26 +149,32 @@ CODE 8 unless they name another code, and range_at_end is 0 in every run.
      - 1.67
    * - gm_center_uS at CODE 15
      - 94.2
-     - 100.4
+     - 100.3
      - 80.0
-     - 106.2
+     - 106.1
      - 88.6
    * - range_vpp at CODE 15 (at least 0.5)
-     - 1.004
-     - 0.954
-     - 1.317
-     - 0.892
-     - 1.032
+     - 1.006
+     - 0.956
+     - 1.318
+     - 0.895
+     - 1.033
    * - tail_dI_pct at CODE 15
      - 3.77
-     - 7.25
-     - 3.68
-     - 4.40
+     - 7.26
+     - 3.69
+     - 4.41
      - 2.60
 
-Over the 40 mismatch samples at tt, vout_cm_V lies between 0.893 and 0.906 V.
+Over the 40 fixed-seed mismatch samples at tt (the same CI run), vout_cm_V
+lies between 0.892 and 0.905 V, gm_center_uS between 68.5 and 77.6 uA/V
+(sigma 2.3) and range_vpp between 0.716 and 0.872 Vpp, so those rows hold. The
+input-referred offset, -Iout(0) / Gm(0), spreads from -6.2 to 7.2 mV (sigma
+3.4 mV), and 6 samples miss the project's bound of +-5 mV, which moves the
++-0.25 V window by 2 % of its half-width. Degeneration does not divide the
+threshold mismatch of the input devices down, so only their area can.
 The integrator's DC gain, Gm times rout, is about 80 at tt. The tails move by
-2 to 4.5 % over Vid = +-0.4 V at CODE 8, and by up to 7.2 % at ss_cold and
+2 to 4.5 % over Vid = +-0.4 V at CODE 8, and by up to 7.3 % at ss_cold and
 CODE 15.
 
 At CODE 0 the range is a fragile figure. Gm has its minimum at Vid = 0 and
@@ -254,10 +267,10 @@ an .ac run, 1.2054 pF). HD3 of a 100 kHz sine on held outputs is -68.97 dB
 against -69.48 dB from the static curve, and halving the time step moves the
 schematic's 10 MHz HD3 from -46.068 to -46.106 dB.
 
-The sine and two-tone figures below are from the CI run of commit 7e52d1f,
-``.ci/run`` on a clean clone, on the extracted gm_cell at each corner's own
-supply. The rows are at CODE 8 unless they name another code. They are
-current-referred unless they say otherwise.
+The sine figures and the IM3 figure at tt below are from the CI run of commit
+b5be4e1, ``.ci/run`` on a clean clone, on the extracted gm_cell at each
+corner's own supply. The rows are at CODE 8 unless they name another code.
+They are current-referred unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -271,69 +284,69 @@ current-referred unless they say otherwise.
    * - thd_0p5_db (at most -50)
      - -47.3
      - -43.1
-     - -51.3
-     - -41.4
+     - -51.2
+     - -41.5
      - -50.6
    * - hd3_0p5_db
-     - -47.4
-     - -43.1
+     - -47.5
+     - -43.2
      - -51.4
-     - -41.5
-     - -50.9
+     - -41.6
+     - -51.0
    * - hd2_0p5_db
      - -64.2
-     - -64.5
-     - -68.0
-     - -62.7
-     - -64.6
+     - -62.9
+     - -64.9
+     - -64.9
+     - -65.1
    * - thd_0p5_v_db, on the capacitor
-     - -56.7
+     - -56.8
      - -52.6
-     - -60.7
-     - -51.0
-     - -60.0
+     - -60.5
+     - -51.1
+     - -60.1
    * - vc_2f_0p5_mV
-     - 2.39
-     - 3.25
-     - 1.71
-     - 3.65
-     - 1.83
+     - 2.38
+     - 3.24
+     - 1.70
+     - 3.62
+     - 1.82
    * - thd_0p8_db
-     - -36.6
+     - -36.7
      - -33.2
-     - -40.5
-     - -31.9
-     - -39.3
+     - -40.6
+     - -32.0
+     - -39.4
    * - hd3_0p8_db (stretch, at most -69)
      - -36.7
      - -33.2
      - -40.6
-     - -31.9
+     - -32.0
      - -39.4
    * - thd_0p5_db at CODE 0 (at most -50)
      - -42.4
-     - -37.6
-     - -44.4
-     - -36.8
-     - -44.6
+     - -37.7
+     - -44.3
+     - -36.9
+     - -44.5
    * - vc_2f_0p5_mV at CODE 0
-     - 3.57
-     - 5.25
-     - 2.28
-     - 5.87
-     - 2.56
+     - 3.54
+     - 5.22
+     - 2.26
+     - 5.82
+     - 2.54
    * - thd_0p5_db at CODE 15 (at most -50)
-     - -50.3
+     - -50.4
      - -47.6
      - -58.3
-     - -44.4
-     - -52.7
+     - -44.5
+     - -52.8
    * - vc_2f_0p5_mV at CODE 15
-     - 1.86
-     - 2.37
-     - 1.44
-     - 2.73
-     - 1.49
+     - 1.85
+     - 2.36
+     - 1.43
+     - 2.70
+     - 1.48
    * - im3_db (stretch, at most -50)
      - -61.9
      - -55.1
@@ -342,10 +355,11 @@ current-referred unless they say otherwise.
      - -63.9
 
 The IM3 figures beyond tt come from ``make characterise`` on the work tree of
-commit fbb514f (build/characterise/im3), whose cells and benches are the same
-as those of 7e52d1f.
+commit fbb514f (build/characterise/im3), before the replica switch was added.
+That cell gave the same IM3 at tt, and sine figures within 0.1 dB of those
+above (CI run of 7e52d1f).
 THD at 0.5 Vpp meets -50 dB at the hot corners at CODE 8, at tt and the hot
-corners at CODE 15, and nowhere at CODE 0. The worst figure is -36.8 dB at
+corners at CODE 15, and nowhere at CODE 0. The worst figure is -36.9 dB at
 ff_cold and CODE 0. Across corners and
 codes the figure follows the ripple of VC at twice the signal frequency, which
 is largest at the cold corners and at CODE 0, where the VC branch carries half
