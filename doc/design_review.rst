@@ -162,10 +162,13 @@ of the plan in which nothing was simulated.
        2155 s, 36 minutes. Each sine run took 226 to 246 s at CODE 8,
        where it runs 0.5 and 0.8 Vpp, and 138 to 161 s at CODE 0 and 15,
        and the two-tone run 572 s. The im3 bench beyond tt and the THD
-       Monte Carlo run from ``make characterise`` instead. The wake bench
-       runs its 16 codes in one deck of about 3 minutes per corner, and the
-       rewake case takes 75 s. The CI time with them is quoted in the
-       README.
+       Monte Carlo run from ``make characterise`` instead. With the pd,
+       wake and rewake benches and the 40 mismatch samples now read for
+       four rows, ``.ci/run`` took 3480 s on two cores (clean clone of
+       b5be4e1, other runs on the remaining cores), of which the wake
+       bench's 80 transients took 1240 s of simulation time in five decks
+       and the rewake run 62 s. The margin under 60 minutes is small, so
+       the next benches must be timed against it.
    * - C1
      - At CODE 0 the range falls to about 0.71 of its CODE 8 value and HD3
        at 0.5 Vpp rises by about 6 dB, yet only wake-up is run over the
