@@ -14,9 +14,10 @@ vcode2 code2 0 {vdd*bit2}
 vcode3 code3 0 {vdd*bit3}
 vvcm vcm 0 0.9
 
-* differential input around 0.9 V, ramped while vramp_on is 1. The sweep of +-1 V
-* reaches past the range edge at every corner and code (+-0.6 V did not at ss_hot CODE 15).
-vramp ramp 0 pwl(0 -1 2m 1)
+* differential input around 0.9 V, ramped while vramp_on is 1. The sweep of +-0.8 V
+* reaches past the range edge at every corner and code; the widest range, 1.32 Vpp
+* at ss_hot CODE 15, ends at 0.66 V (+-0.6 V did not reach it).
+vramp ramp 0 pwl(0 -0.8 1.6m 0.8)
 vramp_on ramp_on 0 1
 bvid vid 0 v = v(ramp) * v(ramp_on)
 einp inp vcm vid 0 0.5
@@ -81,7 +82,7 @@ xtail6_1 rt6 vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
 * slowly enough that no capacitor current counts, because a transient keeps each
 * point's solution for the next one where a dc sweep would start each point cold.
 option interp
-tran 2u 2m 0 2u
+tran 2u 1.6m 0 2u
 let vid = v(vid)
 let iout = i(vop) - i(von)
 let itail1 = i(vtail1)
@@ -105,7 +106,7 @@ echo "rout_kohm = $&rout_kohm"
 * outputs freed on the bench resistor
 alter vbench dc = 1
 alter vhold_on dc = 1
-tran 1u 200u 0 1u
+tran 2u 200u 0 2u
 let last = length(time) - 1
 let vout_cm_V = (v(outp)[last] + v(outn)[last]) / 2
 let idd_uA = -i(vvdd)[last] * 1e6

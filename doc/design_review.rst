@@ -43,19 +43,24 @@ of the plan in which nothing was simulated.
        compares the gm of each input device as well as the cell Gm, within
        20 % at tt, ss and ff, and the patch must fail on device gm, which it
        moves by 29 %.
-     - Not built yet. Covered by use case 1 (the model, the fits and the
-       sizer), which is step 2 of the order of work in the LAURA
-       architecture. It is pending as laura:fault:factor_two_dropped and
-       laura:model:gm_prediction.
+     - Covered now. K, Vth0, gamma and phiF are fitted from drain current
+       (laura/extract.tcl), and tests/prediction.test holds sqrt(2 I K) of
+       each input device and the model's Gm(0) within 20 % of ngspice at all
+       five corners and codes 0, 8 and 15 (1.0 to 4.6 % and 0.5 to 2.9 % in
+       the run quoted in the design note). The fault entry
+       factor_two_dropped plants the patch, which moves every device gm by
+       26.7 to 29.0 % and fails the test. The cell's Gm(0) does not move at all,
+       because the large-signal solve uses the current law only.
    * - R3
      - With the well held at a fixed voltage, gmb adds to the degeneration
        and gm/(1 + gm R/2) reads 18 % high (28.5 against 24.1 uA/V).
      - high
      - The model uses n gm in the degeneration term and takes the threshold
        of each device at its own instantaneous VSB.
-     - Not built yet. The model is compared with ngspice in use case 1
-       (step 2) for one degenerated pair, with its body at VSS and with
-       forward bias, at tt, ss and ff, within 5 %.
+     - Covered now. tests/model.test compares the model with ngspice for
+       one degenerated pair with its body at VSS and 0.16 V forward-biased, at
+       tt, ss_cold and ff_hot: the model reads 0.3 to 2.9 % high, within the
+       5 % required.
    * - R4
      - With gm R/2 near 5 each pair is already flat to about +-0.5 V, so
        tying the PW_SHIFT body to the source of M2A hardly moves the range
@@ -66,8 +71,12 @@ of the plan in which nothing was simulated.
        junction current (1 % of the branch current at ff_hot). The design is
        not weakened to catch the fault. If the fault is not caught, it stays
        a listed miss with the range given with and without the shift.
-     - Not built yet. The shift study of use case 1 (step 2) and the
-       body_tied_to_source fault, pending as laura:fault:body_tied_to_source.
+     - Partly covered. ``laura report`` gives the range with and without the
+       shift from the model and from the schematic at every corner and at
+       codes 0, 8 and 15. Without the shift the schematic's range moves by at
+       most 0.035 Vpp, so the finding holds for the first cell. The shift
+       study and the body_tied_to_source fault come with the sizer and are
+       pending as laura:fault:body_tied_to_source.
    * - R5
      - With VC fixed and heavy degeneration the code moves Gm by only -8.5 %
        to +3.3 %, too little to trim the 12 % MIM spread.

@@ -186,12 +186,18 @@ in Gm(0) moves the range by 1 to 2 %. On the schematic, windows of +-6 mV and
 Bench
 -----
 
-The dc bench (benches/dc.sp, written by laura/bench.tcl) ramps Vid from -1 V
-to +1 V in a transient of 2 ms, 2 mV per output point, with the outputs held
+The dc bench (benches/dc.sp, written by laura/bench.tcl) ramps Vid from -0.8 V
+to +0.8 V in a transient of 1.6 ms, 2 mV per output point, with the outputs held
 at 0.9 V. The ramp stands in for a dc sweep because the sign-off runs ngspice
 in its HSPICE compatibility mode, in which a dc sweep solves every point from
 a cold start. On the extracted cell that took 60 to 330 s a run, and the ramp
-takes about 30 s. The tail currents are read from copies of the tails, driven
+takes most of a run, mainly in factorising the RC netlist's 2073 equations
+(20.9 s of the 27 s that the 2 ms ramp took at tt, by ngspice's rusage). The ramp ran from -1 V to +1 V until the widest range (1.32 Vpp at
+ss_hot CODE 15) showed that +-0.8 V is enough, and the run that frees the
+outputs now takes 2 us steps instead of 1 us. On the extracted netlists of four
+runs of the CI of 1d143d2 (tt, ss_hot CODE 15, ss_cold CODE 0 and mismatch
+sample 38) both changes left every printed figure the same to the last digit
+and cut each run from 40 to 44 s to 28 to 33 s. The tail currents are read from copies of the tails, driven
 by the cell's own VBN and source voltages, because the extracted netlist
 renames the cell's devices.
 
@@ -525,3 +531,89 @@ outputs sit at 0.778 and 0.747 V when EN rises (common mode 0.763 V, 31.5 mV
 apart), and t_wake is 0.542 us, against 0.609 us from the clean sleep state.
 The project row wake_after_sine holds it to 2 us at ss_cold.
 
+
+Gm model
+--------
+
+LAURA's model (laura/model.tcl) is the one the sizer will stand on. Each input
+device follows the square law, I = K/2 (Vgs - Vth)^2 with g_m = sqrt(2 I K),
+and its threshold is taken at its own body-to-source voltage,
+Vth = Vth0 + gamma (sqrt(2 phiF + VSB) - sqrt(2 phiF)). Each degeneration device
+follows the triode law of "Extending the linear range of the Gm cell to reduce
+distortion in Gm-C filters" (section 3-2-1), K ((Vgs - Vth) Vds - Vds^2 / 2),
+with its lower node as the source and its gate on VC. A pair is solved at any
+Vid for the current that the triode device carries between the two sources,
+with every threshold at its own instantaneous VSB, so n = 1 + gmb/gm is not an
+input but comes out of the solve. The cell's Iout is the sum of pairs A, B and
+C, and Gm(Vid) is its derivative.
+
+Two corrections to the plain laws were needed, and both were found by comparing
+the model with the schematic:
+
+* The Vds^2 term of the triode law carries the bulk-charge factor 1 + eta, where
+  eta = dVth/dVSB at the source. Without it, the source end's body effect makes
+  a symmetric triode device expansive by eta Vds^2 / 2, and the model read Gm(0)
+  14 % high with an expanding Gm curve.
+* K and Vth of the inputs are taken at each device's own current. The inputs
+  run in moderate inversion (gm^2 / 2 Id of one 10/1 unit rises from 4.6e-4 to
+  1.0e-3 A/V^2 between CODE 0 and CODE 15 at ss_cold), so no single K serves
+  every code.
+
+The fits (laura/extract.tcl) come from drain current only, never from gm. One
+ngspice run a corner sweeps Vgs of one unit of each size group at ten
+body-to-source voltages from -0.3 to 0.9 V. A saturated device (Vds 0.6 V) is
+fitted with a line through sqrt(Id) against Vgs, over currents within a factor
+of two of each level of a ladder from 0.25 to 16 uA. A triode device (Vds 20 mV)
+is fitted with a line through Id / Vds over conductances within a factor of two
+of levels from 2.5 to 40 uS. Vth0, gamma and phiF come from the thresholds at
+the ten VSB values. The model takes the fit at each device's level by
+interpolation in log(level), and refuses a level outside the ladder.
+
+``laura report`` runs the fits, the dc bench's operating point and Gm sweep on
+the schematic at every corner and at codes 0, 8 and 15, with and without the
+shift, and an .ac run at tt and CODE 8, 36 ngspice runs in build/prediction. The
+model is fed the bias of each operating point (tail currents, VC and the two
+well voltages) and predicts the rest. It writes doc/prediction.rst, which holds
+every table with the runs that made it. The figures below come from ``laura report`` on the work tree that
+added the model, before it was committed (its commit is the one that follows
+9e5c74e).
+
+At every corner and code, sqrt(2 I K) of each input device at its own current
+lies within 1.0 to 4.6 % of ngspice's gm, and the cell's Gm(0) within 2.9 % of the
+dc bench (the model reads low at every point but ff_hot CODE 15). The
+prediction test (tests/prediction.test) holds both to 20 % at all five corners
+and the three codes. The test patch that drops the factor 2 under the square
+root moves every device gm by 26.7 to 29.0 % and fails the test. It does not move
+the cell's Gm(0) at all, because the large-signal solve works on the current
+law and never calls sqrt(2 I K). The small-signal model does call it, so the
+patch also fails the comparison against the .ac run.
+
+The model predicts the shape of the Gm curve less well. Within +-0.25 V it stays
+within 1.5 to 6.3 % of the bench's curve at CODE 8 and CODE 15, but at CODE 0 it
+is up to 18 % off. There the bench's Gm rises by 6 to 10 % towards
+Vid = +-0.2 V, because the degeneration devices run close to threshold, where
+their conductance grows faster with the falling source than the square law
+allows. The model's curve is flat there, so it gives 0.46 to 0.59 Vpp where the
+bench gives 0.14 to 0.21 Vpp at the corners other than ss_hot. At CODE 8 and 15
+the model's range is short by up to 0.28 Vpp (ss_cold and ss_hot at CODE 15). The sizer
+will therefore use the model to start and correct its targets from simulated
+curves, as the plan has it.
+
+Without the shift (the shifted-well inputs moved to VB_REF in a copy of the
+netlist) the bench's range changes by at most 0.035 Vpp, and the model's by at
+most 0.04 Vpp. This agrees with the plan's finding that a shift of about 20 mV does
+nothing for pairs this heavily degenerated.
+
+The source nodes give the model Gm against frequency. From the operating point
+it takes each input device's source and drain charges against its gate and
+source, its source junction, the tail's drain and the triode device's two ends,
+and solves the two source nodes of each pair at each frequency. ngspice's cdg
+leaves out the gate-drain overlap, which BSIM4 reports on its own as cgdo, so
+the model adds it back. At tt and CODE 8 the .ac run gives a Gm that rises by
+0.11 % at 10 MHz, 1.1 % at 31.6 MHz and 10.5 % at 100 MHz, with a phase of
+-0.6, -2.0 and -7.2 degrees. The model gives 0.10 %, 0.98 % and 9.5 %, and -0.7,
+-2.2 and -7.4 degrees. The source-node pole therefore moves Gm by only 0.1 % at
+the signal frequency and 0.4 % at twice it, which supports the linearity
+study's finding that the 10 MHz distortion comes from the ripple of VC rather
+than from the source nodes. The test compares the rise and the phase at
+100 MHz with the .ac run, within 2 points and 2 degrees.

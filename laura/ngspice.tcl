@@ -100,3 +100,68 @@ proc laura::ngspice::figures {log} {
     }
     return $result
 }
+
+# Runs of {deck directory} pairs, JOBS at a time, each in its own tclsh. A run
+# whose folder holds the same deck and a finished mark is kept as it is. Returns
+# the log of every run in order; any failed run is an error naming its folder.
+proc laura::ngspice::batch {runs jobs} {
+    variable batch_state
+    set package [file join $::laura::root laura]
+    set pending {}
+    foreach {deck directory} $runs {
+        set mark [file join $directory finished]
+        set path [file join $directory deck.sp]
+        if {[file isfile $mark] && [file isfile $path]} {
+            set channel [open $path]
+            set old [read $channel]
+            close $channel
+            if {$old eq $deck} {
+                continue
+            }
+        }
+        file delete -force $mark
+        lappend pending $deck $directory
+    }
+
+    set batch_state [dict create running 0 failed {}]
+    while {[llength $pending] > 0 || [dict get $batch_state running] > 0} {
+        while {[llength $pending] > 0 && [dict get $batch_state running] < $jobs} {
+            set pending [lassign $pending deck directory]
+            set script [list apply {{path deck directory} {
+                lappend ::auto_path $path
+                package require laura
+                laura::ngspice::run $deck $directory
+                close [open [file join $directory finished] w]
+            }} $package $deck $directory]
+            set channel [open |[list [info nameofexecutable] << $script 2>@1] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list laura::ngspice::batch_done $channel $directory]
+            dict incr batch_state running
+        }
+        vwait laura::ngspice::batch_state
+    }
+    if {[llength [dict get $batch_state failed]] > 0} {
+        error "ngspice failed in [join [dict get $batch_state failed] {, }]"
+    }
+
+    set logs {}
+    foreach {deck directory} $runs {
+        set channel [open [file join $directory ngspice.txt]]
+        lappend logs [read $channel]
+        close $channel
+    }
+    return $logs
+}
+
+proc laura::ngspice::batch_done {channel directory} {
+    variable batch_state
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel}] || ![file isfile [file join $directory finished]]} {
+        dict lappend batch_state failed $directory
+    }
+    dict incr batch_state running -1
+}

@@ -26,28 +26,11 @@ proc laura::sizes::read {path} {
     # Entries, each with the line it starts on
     set sizes [dict create]
     set lines [dict create]
-    set entry {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-
-        # Comment lines are dropped even inside a braced value, so a group spread over
-        # several lines can carry notes between its fields.
-        if {[regexp {^\s*#} $line]} {
-            continue
+    foreach item [entries $text] {
+        lassign $item first name entry complete
+        if {!$complete} {
+            error "$path line $first: $name has an unclosed brace or quote"
         }
-        if {$entry eq {}} {
-            if {[string trim $line] eq {}} {
-                continue
-            }
-            set first $number
-            regexp {^\s*(\S+)} $line -> name
-        }
-        append entry $line \n
-        if {![info complete $entry]} {
-            continue
-        }
-
         if {[catch {llength $entry} count]} {
             error "$path line $first: $name has no readable value ($count)"
         }
@@ -60,10 +43,6 @@ proc laura::sizes::read {path} {
         }
         dict set lines $key $first
         dict set sizes $key [lindex $entry 1]
-        set entry {}
-    }
-    if {$entry ne {}} {
-        error "$path line $first: $name has an unclosed brace or quote"
     }
 
     if {[dict size $sizes] == 0} {
@@ -190,4 +169,36 @@ proc laura::sizes::check {sizes {source sizes} {lines {}}} {
         }
     }
     return $sizes
+}
+
+# Key and value entries of a dict file as {first-line name text complete}. Comment
+# lines are dropped even inside a braced value, so a value spread over several
+# lines can carry notes between its fields. An entry still open at the end of
+# the text comes last with complete 0.
+proc laura::sizes::entries {text} {
+    set result {}
+    set entry {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*#} $line]} {
+            continue
+        }
+        if {$entry eq {}} {
+            if {[string trim $line] eq {}} {
+                continue
+            }
+            set first $number
+            regexp {^\s*(\S+)} $line -> name
+        }
+        append entry $line \n
+        if {[info complete $entry]} {
+            lappend result [list $first $name $entry 1]
+            set entry {}
+        }
+    }
+    if {$entry ne {}} {
+        lappend result [list $first $name $entry 0]
+    }
+    return $result
 }

@@ -133,7 +133,7 @@ test bench-iref {the bench's reference current comes from iref_uA} -body {
 test laura-unknown-command {an unknown command is named before the usage} -body {
     lassign [laura frobnicate] status output
     list $status [lrange [split $output \n] 0 1]
-} -result {2 {{laura: unknown command "frobnicate"} {usage: laura netlist ?SIZES? | laura layout ?SIZES? | laura benches ?SIZES? | laura gds}}}
+} -result {2 {{laura: unknown command "frobnicate"} {usage: laura netlist ?SIZES? | laura layout ?SIZES? | laura benches ?SIZES? | laura gds | laura check SPEC | laura report ?-j JOBS?}}}
 
 # The empty sizes file keeps cells/ safe should the argument check ever be lost
 test laura-extra-argument {a word after the sizes file is named} -body {

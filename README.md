@@ -45,21 +45,28 @@ CODE is a plain input. No register holds it yet, so the user drives it, and the 
 
 IREF must always have a DC path: with EN low the cell steers it into a dummy diode. The sleep state we design for also turns off the bias block's IREF mirror, which is enabled on the same edge as EN. The pd and wake benches keep that order, so that one sleep state meets both the power-down and the wake-up rows, and the enable sequencer, which is not written yet, must keep it too. VCM stays at 0.9 V while the cell sleeps.
 
-The design, its operating point and the figures of the first cell are in doc/. The review findings and how each one is covered are in doc/design_review.rst.
+The design, its operating point and the figures of the first cell are in doc/.
+
+## Gm model
+
+spec/gm_cell.spec holds the specification that LAURA sizes for: the rows of the locked limits and the conditions (VDD, common modes, C_L, IREF and the signal frequency). `bin/laura check spec/gm_cell.spec` reads it and prints it back, and stops with the key's name on a missing key, a garbled number or a wrong unit.
+
+`bin/laura report -j 2` fits K, Vth0, gamma and phiF of the input and degeneration devices at every corner (one ngspice run each), runs the dc bench's operating point and Gm sweep on the schematic at every corner and at codes 0, 8 and 15, with and without the shift, and an .ac run at tt, and compares the model (laura/model.tcl) with them. It prints the table and writes doc/prediction.rst. The 36 runs take about 4 minutes of simulation and are kept in build/prediction, where a run whose deck is unchanged is not repeated. tests/prediction.test holds the predicted gm of every input device and the cell's Gm(0) within 20 % of ngspice, and the fault entry factor_two_dropped in signoff/gm_cell.toml plants a patch that must make it fail. The review findings and how each one is covered are in doc/design_review.rst.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| laura/ | the Tcl package: sizes, circuit, netlist, bench, layout, measure (dc figures), spectrum (THD and IM3), wake (wake-up time), power (the sleep current's shunt floor), ngspice |
-| bin/laura | `laura netlist`, `laura benches`, `laura layout`, each with an optional sizes file, and `laura gds`, which runs the layout scripts through Magic |
+| laura/ | the Tcl package: sizes, spec (the specification reader), circuit, netlist, bench, layout, measure (dc figures), spectrum (THD and IM3), wake (wake-up time), power (the sleep current's shunt floor), extract (device fits), model (the Gm model), report (predicted against simulated Gm), ngspice |
+| bin/laura | `laura netlist`, `laura benches`, `laura layout`, each with an optional sizes file, `laura gds`, which runs the layout scripts through Magic, `laura check SPEC`, which reads a specification and prints it back, and `laura report`, which compares the Gm model with the schematic |
+| spec/ | the specification of gm_cell as a Tcl dict (gm_cell.spec) |
 | designs/ | size dicts; gm_cell.sizes is the one that is built |
 | cells/ | generated SPICE netlists of gm_core and gm_cell |
 | benches/ | generated ngspice testbenches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tcltest files and their inputs in tests/cases |
 | study/ | the linearity study, run by `make characterise` |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table and the model's report (prediction.rst, written by `laura report`) |
 
 ## Tools
 
