@@ -361,15 +361,12 @@ proc laura::report::compare {sizes fits directory corner code} {
     return $figures
 }
 
-# Gm against frequency at tt and CODE 8: the .ac run against the model fed with
-# the op run's source-node charges
-proc laura::report::frequency_rows {sizes fits directory} {
+# Gm against frequency at tt and CODE 8: the .ac run against the model of ROW
+# (tt, CODE 8) with the source-node charges of its op run
+proc laura::report::frequency_rows {sizes row directory} {
     variable frequencies
-    set channel [open [file join $directory tt_code8_shift ngspice.txt]]
-    set op [laura::ngspice::figures [read $channel]]
-    close $channel
-    set model [model_pairs $sizes $fits $op]
-    set caps [pair_caps $sizes $op]
+    set model [dict get $row model]
+    set caps [pair_caps $sizes [dict get $row op]]
 
     set path [file join $directory tt_code8_ac ac_gm.txt]
     set table [laura::extract::read_table $path {frequency gm_re gm_im}]
@@ -413,7 +410,11 @@ proc laura::report::collect {sizes root directory jobs} {
             dict lappend result rows [compare $sizes $fits $directory $corner $code]
         }
     }
-    dict set result frequency [frequency_rows $sizes [dict get $result fits tt] $directory]
+    foreach row [dict get $result rows] {
+        if {[dict get $row corner] eq "tt" && [dict get $row code] == 8} {
+            dict set result frequency [frequency_rows $sizes $row $directory]
+        }
+    }
     return $result
 }
 

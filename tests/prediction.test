@@ -105,7 +105,7 @@ test prediction-ac-missing {an .ac table without the 100 MHz point is refused} -
     puts $channel [join [lrange $lines 0 end-3] \n]
     close $channel
 } -body {
-    laura::report::frequency_rows $sizes [dict get $result fits tt] $folder
+    laura::report::frequency_rows $sizes [lindex [dict get $result rows] 1] $folder
 } -returnCodes error -match glob -result {*no point within 3 % of 1e+08 Hz}
 
 set failed $tcltest::numTests(Failed)
