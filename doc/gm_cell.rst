@@ -574,9 +574,7 @@ the schematic at every corner and at codes 0, 8 and 15, with and without the
 shift, and an .ac run at tt and CODE 8, 36 ngspice runs in build/prediction. The
 model is fed the bias of each operating point (tail currents, VC and the two
 well voltages) and predicts the rest. It writes doc/prediction.rst, which holds
-every table with the runs that made it. The figures below come from ``laura report`` on the work tree that
-added the model, before it was committed (its commit is the one that follows
-9e5c74e).
+every table with the runs that made it. The figures below come from ``laura report`` on commit d7c7b9e.
 
 At every corner and code, sqrt(2 I K) of each input device at its own current
 lies within 1.0 to 4.6 % of ngspice's gm, and the cell's Gm(0) within 2.9 % of the

@@ -8,7 +8,7 @@ LAURA's model puts each input device on the square law, g_m = sqrt(2 I K), with 
 Runs
 ----
 
-Commit 3ef3702 with uncommitted changes, schematic netlists cells/gm_core.spice and cells/gm_cell.spice, 36 ngspice runs in build/prediction: one dc run with and one without the shift (the shifted-well inputs moved to VB_REF) at each corner and at codes 0, 8 and 15, one fit run a corner, and one .ac run at tt and CODE 8.
+Commit d7c7b9e, schematic netlists cells/gm_core.spice and cells/gm_cell.spice, 36 ngspice runs in build/prediction: one dc run with and one without the shift (the shifted-well inputs moved to VB_REF) at each corner and at codes 0, 8 and 15, one fit run a corner, and one .ac run at tt and CODE 8.
 
 Gm and range
 ------------
