@@ -176,8 +176,12 @@ of the plan in which nothing was simulated.
        four rows, ``.ci/run`` took 3480 s on two cores (clean clone of
        b5be4e1, other runs on the remaining cores), of which the wake
        bench's 80 transients took 1240 s of simulation time in five decks
-       and the rewake run 62 s. The margin under 60 minutes is small, so
-       the next benches must be timed against it.
+       and the rewake run 62 s. The model's tests and the fault entry
+       added about 3 minutes, and the dc bench's ramp was cut to +-0.8 V,
+       which saved about 12 s a dc run and left every figure the same. Then
+       ``.ci/run`` took 3397 s on two cores with nothing else running (clean
+       clone of abcccf8), 3 minutes under the budget, so the next benches
+       must free time before they add any.
    * - C1
      - At CODE 0 the range falls to about 0.71 of its CODE 8 value and HD3
        at 0.5 Vpp rises by about 6 dB, yet only wake-up is run over the
