@@ -418,6 +418,18 @@ proc laura::report::collect {sizes root directory jobs} {
     return $result
 }
 
+# Input devices of ROW whose predicted gm lies more than LIMIT % from ngspice's
+proc laura::report::devices_outside {row limit} {
+    set outside {}
+    foreach device [dict get $row devices] {
+        set error [error_pct [dict get $device predicted] [dict get $device simulated]]
+        if {!(abs($error) <= $limit)} {
+            lappend outside "[dict get $device device] [format %+.1f $error] %"
+        }
+    }
+    return $outside
+}
+
 proc laura::report::worst_device {row} {
     set worst {}
     foreach device [dict get $row devices] {

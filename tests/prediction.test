@@ -19,13 +19,7 @@ foreach row [dict get $result rows] {
     set corner [dict get $row corner]
     set code [dict get $row code]
     test prediction-device-$corner-code$code "sqrt(2 I K) of every input device within 20 % of ngspice's gm at $corner, CODE $code" -body {
-        set outside {}
-        foreach device [dict get $row devices] {
-            set error [laura::report::error_pct [dict get $device predicted] [dict get $device simulated]]
-            if {!(abs($error) <= 20)} {
-                lappend outside "[dict get $device device] [format %+.1f $error] %"
-            }
-        }
+        set outside [laura::report::devices_outside $row 20]
         if {[llength $outside] > 0} {
             puts "device gm outside 20 % at $corner CODE $code: [join $outside {, }]"
         }
@@ -107,6 +101,30 @@ test prediction-ac-missing {an .ac table without the 100 MHz point is refused} -
 } -body {
     laura::report::frequency_rows $sizes [lindex [dict get $result rows] 1] $folder
 } -returnCodes error -match glob -result {*no point within 3 % of 1e+08 Hz}
+
+# the 20 % bound and the worst device, on made-up rows
+proc made_row {errors} {
+    set devices {}
+    foreach {name error} $errors {
+        lappend devices [dict create device $name current 1e-6 k 1e-3 \
+            predicted [expr {1e-4 * (1 + $error / 100.0)}] simulated 1e-4]
+    }
+    dict create devices $devices
+}
+
+test prediction-bound-edge {a device 20.1 % off is outside the bound, one 19.9 % off inside} -body {
+    list [laura::report::devices_outside [made_row {M1A 19.9 M2A -19.9}] 20] \
+        [laura::report::devices_outside [made_row {M1A 20.1 M2A -20.1}] 20]
+} -result {{} {{M1A +20.1 %} {M2A -20.1 %}}}
+
+test prediction-worst-order {the worst device is found whichever comes first} -body {
+    list [lindex [laura::report::worst_device [made_row {M1A 3.0 M2A -4.0}]] 0] \
+        [lindex [laura::report::worst_device [made_row {M2A -4.0 M1A 3.0}]] 0]
+} -result {M2A M2A}
+
+test prediction-garbled-device {a device without a predicted gm is refused} -body {
+    laura::report::devices_outside [dict create devices [list {device M1A simulated 1e-4}]] 20
+} -returnCodes error -match glob -result {*predicted*}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
