@@ -180,8 +180,8 @@ of the plan in which nothing was simulated.
        added about 3 minutes, and the dc bench's ramp was cut to +-0.8 V,
        which saved about 12 s a dc run and left every figure the same. Then
        ``.ci/run`` took 3397 s on two cores with nothing else running (clean
-       clone of abcccf8), 3 minutes under the budget, so the next benches
-       must free time before they add any.
+       clone of abcccf8) and 3520 s for 2abce50, 1 to 3 minutes under the
+       budget, so the next benches must free time before they add any.
    * - C1
      - At CODE 0 the range falls to about 0.71 of its CODE 8 value and HD3
        at 0.5 Vpp rises by about 6 dB, yet only wake-up is run over the
