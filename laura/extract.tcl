@@ -87,45 +87,18 @@ proc laura::extract::deck {sizes corner} {
     return [join $lines \n]\n
 }
 
-# A table of columns by name, every value a number
+# The wrdata table reader of the dc bench, with the columns that a fit needs
 proc laura::extract::read_table {path columns} {
-    set lines [laura::measure::read_lines $path "fit table"]
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set indices {}
+    set table [laura::measure::read_table $path "fit table"]
     foreach column $columns {
-        set index [lsearch -exact $header $column]
-        if {$index < 0} {
+        if {![dict exists $table $column]} {
             error "fit table $path has no column $column"
-        }
-        lappend indices $index
-    }
-    set table [dict create]
-    foreach column $columns {
-        dict set table $column {}
-    }
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            error "fit table $path line $number has [llength $fields] fields, the header [llength $header]"
-        }
-        foreach column $columns index $indices {
-            set value [lindex $fields $index]
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                    || [string match -nocase *inf* $value]} {
-                error "fit table $path line $number: $column is \"$value\", not a number"
-            }
-            dict lappend table $column $value
         }
     }
     if {[llength [dict get $table [lindex $columns 0]]] < 3} {
         error "fit table $path has fewer than three rows"
     }
-    return $table
+    return [dict filter $table key {*}$columns]
 }
 
 # Least-squares line y = a + b x

@@ -465,31 +465,29 @@ namespace eval laura::report {
         {range no shift, ngspice} {range no shift, model}}
 }
 
-# A table as aligned text or as an RST grid-free simple table
-proc laura::report::text_table {header rows} {
+# A table as aligned text, or as an RST simple table
+proc laura::report::widths {header rows} {
     set widths [lmap title $header {string length $title}]
     foreach row $rows {
         set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
     }
-    set lines {}
-    foreach row [concat [list $header] $rows] {
-        lappend lines [join [lmap width $widths cell $row {format "%-*s" $width $cell}] "  "]
-    }
-    return [join $lines \n]
+    return $widths
+}
+
+proc laura::report::aligned {widths row} {
+    join [lmap width $widths cell $row {format "%-*s" $width $cell}] "  "
+}
+
+proc laura::report::text_table {header rows} {
+    set widths [widths $header $rows]
+    join [lmap row [concat [list $header] $rows] {aligned $widths $row}] \n
 }
 
 proc laura::report::rst_table {header rows} {
-    set widths [lmap title $header {string length $title}]
-    foreach row $rows {
-        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
-    }
+    set widths [widths $header $rows]
     set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule [join [lmap width $widths cell $header {format "%-*s" $width $cell}] "  "] $rule]
-    foreach row $rows {
-        lappend lines [join [lmap width $widths cell $row {format "%-*s" $width $cell}] "  "]
-    }
-    lappend lines $rule
-    return [join $lines \n]
+    join [concat [list $rule [aligned $widths $header] $rule] \
+        [lmap row $rows {aligned $widths $row}] [list $rule]] \n
 }
 
 proc laura::report::frequency_table {result} {

@@ -78,15 +78,15 @@ test extract-body-order {the body fit does not depend on the order of the points
 
 # table errors
 foreach {name file reason} {
-    missing-column fit_missing_column.txt "has no column id_input"
-    non-number     fit_non_number.txt     "line 4: id_input is \"x\", not a number"
-    nan            fit_nan.txt            "line 3: id_input is \"nan\", not a number"
-    short-row      fit_short_row.txt      "line 4 has 1 fields, the header 2"
-    empty          fit_empty.txt          "has no column v-sweep"
+    missing-column fit_missing_column.txt " has no column id_input"
+    non-number     fit_non_number.txt     ": line 4, column id_input: \"x\" is not a number"
+    nan            fit_nan.txt            ": line 3, column id_input: \"nan\" is not a number"
+    short-row      fit_short_row.txt      ": line 4 has 1 fields, header has 2"
+    empty          fit_empty.txt          ": file is empty"
 } {
     test extract-table-$name "read_table refuses $file and names it" -body {
         laura::extract::read_table [file join $cases $file] {v-sweep id_input}
-    } -returnCodes error -result "fit table [file join $cases $file] $reason"
+    } -returnCodes error -result "fit table [file join $cases $file]$reason"
 }
 
 test extract-window-short {a fit window of two points is refused} -body {
