@@ -315,6 +315,22 @@ proc laura::report::error_pct {predicted simulated} {
     expr {100.0 * ($predicted / $simulated - 1.0)}
 }
 
+# Largest difference, in % of the simulated Gm(0), of the model's Gm from the
+# bench's over |Vid| <= span, keeping its sign
+proc laura::report::curve_gap {curve vid iout g0 {span 0.25}} {
+    set worst 0.0
+    foreach v [dict get $curve vid] g [dict get $curve gm] {
+        if {abs($v) > $span + 1e-9} {
+            continue
+        }
+        set gap [expr {100.0 * ($g - [laura::measure::slope_at $vid $iout $v]) / $g0}]
+        if {abs($gap) > abs($worst)} {
+            set worst $gap
+        }
+    }
+    return $worst
+}
+
 # Figures of one corner and code from its two runs
 proc laura::report::compare {sizes fits directory corner code} {
     variable span
@@ -343,18 +359,7 @@ proc laura::report::compare {sizes fits directory corner code} {
             dict set figures op $op
             dict set figures model $model
 
-            # curve: worst gap over |Vid| <= 0.25 V, against the simulated Gm(0)
-            set worst 0.0
-            foreach v [dict get $curve vid] g [dict get $curve gm] {
-                if {abs($v) > 0.25 + 1e-9} {
-                    continue
-                }
-                set sim [laura::measure::slope_at $vid $iout $v]
-                set gap [expr {100.0 * ($g - $sim) / $simulated}]
-                if {abs($gap) > abs($worst)} {
-                    set worst $gap
-                }
-            }
+            set worst [curve_gap $curve $vid $iout $simulated]
             dict set figures curve_gap_pct $worst
         }
     }

@@ -126,6 +126,26 @@ test prediction-garbled-device {a device without a predicted gm is refused} -bod
     laura::report::devices_outside [dict create devices [list {device M1A simulated 1e-4}]] 20
 } -returnCodes error -match glob -result {*predicted*}
 
+# curve gap on a straight bench line of slope 1 against made-up model points
+set line_vid {}
+set line_iout {}
+for {set index -50} {$index <= 50} {incr index} {
+    lappend line_vid [expr {$index * 0.01}]
+    lappend line_iout [expr {$index * 0.01}]
+}
+
+test prediction-gap-order {the largest gap keeps its sign whichever point comes first} -body {
+    set first [dict create vid {-0.1 0.0 0.2} gm {1.03 1.0 0.95}]
+    set second [dict create vid {0.2 0.0 -0.1} gm {0.95 1.0 1.03}]
+    list [format %.3f [laura::report::curve_gap $first $line_vid $line_iout 1.0]] \
+        [format %.3f [laura::report::curve_gap $second $line_vid $line_iout 1.0]]
+} -result {-5.000 -5.000}
+
+test prediction-gap-span {a point just past 0.25 V is left out, one at 0.25 V kept} -body {
+    list [format %.3f [laura::report::curve_gap [dict create vid {0.0 0.2501} gm {1.0 0.5}] $line_vid $line_iout 1.0]] \
+        [format %.3f [laura::report::curve_gap [dict create vid {0.0 0.25} gm {1.0 0.5}] $line_vid $line_iout 1.0]]
+} -result {0.000 -50.000}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
