@@ -3,14 +3,21 @@ SIZES := designs/gm_cell.sizes
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 
-.PHONY: all pdk netlist benches layout build signoff characterise test lock clean
+.PHONY: all pdk netlist benches views layout build signoff characterise test lock clean
 
 all: signoff
 
+# The build writes its own netlists and benches. Sign-off reads the committed
+# ones in cells/ and benches/, and its rebuilt check fails when they differ.
 netlist: $(SIZES) laura/*.tcl bin/laura
-	bin/laura netlist $(SIZES)
+	bin/laura netlist -o build/cells $(SIZES)
 
 benches: $(SIZES) laura/*.tcl bin/laura
+	bin/laura benches -o build/benches $(SIZES)
+
+# Rewrites the committed netlists and benches after a change to the sizes or the generators
+views: $(SIZES) laura/*.tcl bin/laura
+	bin/laura netlist $(SIZES)
 	bin/laura benches $(SIZES)
 
 layout: $(SIZES) laura/*.tcl bin/laura
@@ -39,7 +46,7 @@ characterise: build
 	exit $$status
 
 test: pdk
-	tclsh tests/all.tcl
+	tclsh tests/all.tcl -j $(JOBS)
 
 # Copies the locked limits next to the configuration; run by hand when the lock moves
 lock:

@@ -16,8 +16,16 @@ vvcm vcm 0 0.9
 
 * differential input around 0.9 V, ramped while vramp_on is 1. The sweep of +-0.8 V
 * reaches past the range edge at every corner and code; the widest range, 1.32 Vpp
-* at ss_hot CODE 15, ends at 0.66 V (+-0.6 V did not reach it).
-vramp ramp 0 pwl(0 -0.8 1.6m 0.8)
+* at ss_hot CODE 15, ends at 0.66 V (+-0.6 V did not reach it). The mismatch
+* samples, at tt and CODE 8 with the kit's MC_MM_SWITCH at 1, sweep +-0.6 V,
+* which holds their widest range (0.87 Vpp) and the +-0.4 V of the tail figure.
+* Points are 4 mV apart, where the range edges are steep and move by under
+* 0.06 % against 2 mV. The shallow edge of CODE 0 keeps 2 mV, because 3 to 4 mV
+* moved it by up to 0.45 %.
+.param span={MC_MM_SWITCH > 0 ? 0.6 : 0.8} ramp_time={MC_MM_SWITCH > 0 ? 1.2m : 1.6m}
+.param point_time={code > 0 ? 4u : 2u}
+.csparam sweep_time={ramp_time} sweep_step={point_time}
+vramp ramp 0 pwl(0 {-span} {ramp_time} {span})
 vramp_on ramp_on 0 1
 bvid vid 0 v = v(ramp) * v(ramp_on)
 einp inp vcm vid 0 0.5
@@ -35,10 +43,13 @@ viref iref_src iref 0
 * Outputs held at 0.9 V plus and minus vdout through conductances of exp(v(hold)) S.
 * A ramp of v(hold) down to -16 (0.11 uS, a thousandth of the conductance the CMFB
 * gives the common mode) frees them without the cold start that an open circuit
-* needs. The 200 kOhm bench resistor is across them while vbench is 1.
+* needs. The ramp takes 40 us, where 200 us gave the same output common mode and
+* supply current. Its end must lie on the sweep's grid of 2 and 4 us, because a
+* breakpoint at 50 us cost the sweep its last point. The 200 kOhm bench resistor
+* is across the outputs while vbench is 1.
 vcmout cmout 0 0.9
 vdout dout 0 0
-vhold_ramp hold_ramp 0 pwl(0 0 200u -16)
+vhold_ramp hold_ramp 0 pwl(0 0 40u -16)
 vhold_on hold_on 0 0
 bhold hold 0 v = v(hold_ramp) * v(hold_on)
 vbench bench 0 0
@@ -78,11 +89,11 @@ vtail6 rd6 rt6 0
 xtail6_1 rt6 vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
 
 .control
-* Gm curve and tail currents, outputs held. The input is ramped by 2 mV per 2 us,
+* Gm curve and tail currents, outputs held. The input is ramped by 1 mV per us,
 * slowly enough that no capacitor current counts, because a transient keeps each
 * point's solution for the next one where a dc sweep would start each point cold.
 option interp
-tran 2u 1.6m 0 2u
+tran $&sweep_step $&sweep_time 0 $&sweep_step
 let vid = v(vid)
 let iout = i(vop) - i(von)
 let itail1 = i(vtail1)
@@ -106,7 +117,7 @@ echo "rout_kohm = $&rout_kohm"
 * outputs freed on the bench resistor
 alter vbench dc = 1
 alter vhold_on dc = 1
-tran 2u 200u 0 2u
+tran 2u 40u 0 2u
 let last = length(time) - 1
 let vout_cm_V = (v(outp)[last] + v(outn)[last]) / 2
 let idd_uA = -i(vvdd)[last] * 1e6

@@ -41,10 +41,10 @@ xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1e-09 1.2e-05 1.9e-06 1e-09
+tran 1.25e-09 1.2e-05 1.9e-06 1.25e-09
 linearize v(outp) v(outn)
-let window = time[100,10100]
-let vod = v(outp)[100,10100] - v(outn)[100,10100]
+let window = time[80,8080]
+let vod = v(outp)[80,8080] - v(outn)[80,8080]
 setscale window
 wrdata im3.txt vod
 echo "im3 10000000 10100000" > im3_runs.txt

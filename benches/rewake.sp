@@ -44,12 +44,12 @@ xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
 option reltol=1e-4 method=gear
 set wr_singlescale
 set wr_vecnames
-echo "wake t_en=2.1025e-05 settled=2.4e-05 vid=0.01 rload=10000" > wake_runs.txt
+echo "wake t_en=2.1025e-05 settled=2.3125e-05 vid=0.01 rload=10000" > wake_runs.txt
 alter vbit0 dc = 0
 alter vbit1 dc = 0
 alter vbit2 dc = 0
 alter vbit3 dc = 0
-tran 10n 26u 0 20n
+tran 10n 23.625u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_00.txt vod vcm_out

@@ -42,11 +42,11 @@ set wr_singlescale
 set wr_vecnames
 
 * 0.5 Vpp
-tran 1e-09 3e-06 1.9e-06 1e-09
+tran 1.25e-09 2.5e-06 1.9e-06 1.25e-09
 linearize v(outp) v(outn) v(xdut.xcore.vc)
-let window = time[100,1100]
-let vod = v(outp)[100,1100] - v(outn)[100,1100]
-let vc = v(xdut.xcore.vc)[100,1100]
+let window = time[80,480]
+let vod = v(outp)[80,480] - v(outn)[80,480]
+let vc = v(xdut.xcore.vc)[80,480]
 setscale window
 wrdata thd_0p5.txt vod vc
 echo "0p5 10000000" > thd_runs.txt
@@ -54,11 +54,11 @@ echo "0p5 10000000" > thd_runs.txt
 * 0.8 Vpp, at the codes that ask for it
 if hd3_0p8 > 0
   alter vpeak dc = 0.4
-  tran 1e-09 3e-06 1.9e-06 1e-09
+  tran 1.25e-09 2.5e-06 1.9e-06 1.25e-09
   linearize v(outp) v(outn) v(xdut.xcore.vc)
-  let window = time[100,1100]
-  let vod = v(outp)[100,1100] - v(outn)[100,1100]
-  let vc = v(xdut.xcore.vc)[100,1100]
+  let window = time[80,480]
+  let vod = v(outp)[80,480] - v(outn)[80,480]
+  let vc = v(xdut.xcore.vc)[80,480]
   setscale window
   wrdata thd_0p8.txt vod vc
   echo "0p8 10000000" >> thd_runs.txt

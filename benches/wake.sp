@@ -39,13 +39,13 @@ xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
 option reltol=1e-4 method=gear
 set wr_singlescale
 set wr_vecnames
-echo "wake t_en=1e-07 settled=3e-06 vid=0.01 rload=10000" > wake_runs.txt
+echo "wake t_en=1e-07 settled=2.2e-06 vid=0.01 rload=10000" > wake_runs.txt
 * CODE 0
 alter vbit0 dc = 0
 alter vbit1 dc = 0
 alter vbit2 dc = 0
 alter vbit3 dc = 0
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_00.txt vod vcm_out
@@ -55,7 +55,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 0
 alter vbit2 dc = 0
 alter vbit3 dc = 0
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_01.txt vod vcm_out
@@ -65,7 +65,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 1
 alter vbit2 dc = 0
 alter vbit3 dc = 0
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_02.txt vod vcm_out
@@ -75,7 +75,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 1
 alter vbit2 dc = 0
 alter vbit3 dc = 0
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_03.txt vod vcm_out
@@ -85,7 +85,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 0
 alter vbit2 dc = 1
 alter vbit3 dc = 0
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_04.txt vod vcm_out
@@ -95,7 +95,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 0
 alter vbit2 dc = 1
 alter vbit3 dc = 0
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_05.txt vod vcm_out
@@ -105,7 +105,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 1
 alter vbit2 dc = 1
 alter vbit3 dc = 0
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_06.txt vod vcm_out
@@ -115,7 +115,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 1
 alter vbit2 dc = 1
 alter vbit3 dc = 0
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_07.txt vod vcm_out
@@ -125,7 +125,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 0
 alter vbit2 dc = 0
 alter vbit3 dc = 1
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_08.txt vod vcm_out
@@ -135,7 +135,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 0
 alter vbit2 dc = 0
 alter vbit3 dc = 1
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_09.txt vod vcm_out
@@ -145,7 +145,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 1
 alter vbit2 dc = 0
 alter vbit3 dc = 1
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_10.txt vod vcm_out
@@ -155,7 +155,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 1
 alter vbit2 dc = 0
 alter vbit3 dc = 1
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_11.txt vod vcm_out
@@ -165,7 +165,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 0
 alter vbit2 dc = 1
 alter vbit3 dc = 1
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_12.txt vod vcm_out
@@ -175,7 +175,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 0
 alter vbit2 dc = 1
 alter vbit3 dc = 1
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_13.txt vod vcm_out
@@ -185,7 +185,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 1
 alter vbit2 dc = 1
 alter vbit3 dc = 1
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_14.txt vod vcm_out
@@ -195,7 +195,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 1
 alter vbit2 dc = 1
 alter vbit3 dc = 1
-tran 10n 5u 0 20n
+tran 10n 2.7u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata wake_15.txt vod vcm_out

@@ -171,8 +171,9 @@ lies between 0.892 and 0.905 V, gm_center_uS between 68.5 and 77.6 uA/V
 (sigma 2.3) and range_vpp between 0.716 and 0.872 Vpp, so those rows hold. The
 input-referred offset, -Iout(0) / Gm(0), spreads from -6.2 to 7.2 mV (sigma
 3.4 mV), and 6 samples miss the project's bound of +-5 mV, which moves the
-+-0.25 V window by 2 % of its half-width. Degeneration does not divide the
-threshold mismatch of the input devices down, so only their area can.
++-0.25 V window by 2 % of its half-width. Which devices cause the spread is
+not measured here. It is attributed in the sizer's offset study, which comes
+with the second part of the sizer.
 The integrator's DC gain, Gm times rout, is about 80 at tt. The tails move by
 2 to 4.5 % over Vid = +-0.4 V at CODE 8, and by up to 7.3 % at ss_cold and
 CODE 15.
@@ -187,8 +188,9 @@ Bench
 -----
 
 The dc bench (benches/dc.sp, written by laura/bench.tcl) ramps Vid from -0.8 V
-to +0.8 V in a transient of 1.6 ms, 2 mV per output point, with the outputs held
-at 0.9 V. The ramp stands in for a dc sweep because the sign-off runs ngspice
+to +0.8 V in a transient of 1.6 ms, with the outputs held at 0.9 V. Output
+points are 2 mV apart at CODE 0 and 4 mV apart at the other codes, and the
+mismatch samples (tt, CODE 8) sweep only +-0.6 V. The ramp stands in for a dc sweep because the sign-off runs ngspice
 in its HSPICE compatibility mode, in which a dc sweep solves every point from
 a cold start. On the extracted cell that took 60 to 330 s a run, and the ramp
 takes most of a run, mainly in factorising the RC netlist's 2073 equations
@@ -197,7 +199,21 @@ ss_hot CODE 15) showed that +-0.8 V is enough, and the run that frees the
 outputs now takes 2 us steps instead of 1 us. On the extracted netlists of four
 runs of the CI of 1d143d2 (tt, ss_hot CODE 15, ss_cold CODE 0 and mismatch
 sample 38) both changes left every printed figure the same to the last digit
-and cut each run from 40 to 44 s to 28 to 33 s. The tail currents are read from copies of the tails, driven
+and cut each run from 40 to 44 s to 28 to 33 s.
+
+The coarser points and the shorter sample sweep save CI time. They were run on
+the extracted netlists of one CI build (10166eb), where 4 mV points moved the
+range at CODE 8 and 15 and in the 40 samples by at most 0.06 %, Gm(0) by
+0.004 % and the offset by 0.4 uV. At CODE 0 the 5 % edge lies on a slope of
+only 0.25 to 0.6 per volt, and any change of the points moves it by the
+solver's noise. 4 mV moved the ss_cold range by 0.36 %, 3.2 mV the ff_cold
+range by 0.45 %, and 1 mV and 0.5 mV points gave ranges 0.05 % apart that lie
+within 0.2 % of the 2 mV figure, so CODE 0 keeps 2 mV. The widest sample
+(0.872 Vpp, sample 3) has its edge at 0.436 V, so +-0.6 V holds it and the
++-0.4 V of the tail figure, and its figures from the cut sweep are those of the
+whole one (tests/measure.test).
+
+The tail currents are read from copies of the tails, driven
 by the cell's own VBN and source voltages, because the extracted netlist
 renames the cell's devices.
 
@@ -237,10 +253,20 @@ their differential DC. With rout near 1.1 MOhm a side at tt, it puts the pole
 of the output near 0.65 MHz, well below the signal. The first half period runs
 at half amplitude, so the integrators start at the middle of their swing and
 only the resistor's small phase error is left to settle. The transient runs
-30 periods with a fixed maximum step of a hundredth of a period (1 ns) and
-keeps periods 20 to 29 at 100 points a period, cut from linearize's output
-one period after saving starts, because linearize puts its first point at the
-start of saving.
+25 periods with a maximum step of 1.5 ns and keeps periods 20 to 24 at 100
+points a period (1 ns), cut from linearize's output one period after saving
+starts, because linearize puts its first point at the start of saving.
+
+The bench was cut down from 30 periods at a 1 ns step to save CI time, each
+change run on the extracted netlists of one CI build. The settling could not be
+cut. After 9 periods instead of 19 the waveform still drifted by -77 to -79 dB
+against the -80 dB test below, and after 14 periods HD2 still moved by 0.4 dB.
+Five periods in the window give the figures of ten within 0.04 dB. The 1.5 ns
+step moves THD by 0.04 to 0.05 dB, always lower. Against a 0.5 ns step the
+1 ns figure was already 0.04 dB low at ff_cold CODE 0, so the 1.5 ns figure
+lies about 0.09 dB below the converged one there, while a 2 ns step moved THD
+by 0.14 dB. tests/thdbench.test holds the step against its half at ff_cold CODE 0
+on the schematic.
 
 The figures are those of the output current, harmonics 2 to 7, as
 "Extending the linear range of the Gm cell to reduce distortion in Gm-C
@@ -462,12 +488,13 @@ The wake bench (benches/wake.sp) starts the cell in the pd bench's sleep
 state. EN and the reference source rise on the same 1 ns edge at 100 ns. Vid
 is 10 mV and 10 kOhm is placed across the outputs, so that the load's time
 constant stays near 6 ns and the CMFB is not overdriven. One deck runs the 16
-codes one after the other, each a 5 us transient. t_wake is the time from the
+codes one after the other, each a 2.7 us transient. t_wake is the time from the
 EN edge to the last moment at which vod leaves 2 % of its final value or the
 output common mode leaves 0.9 V +- 50 mV, whichever is later. The final value
-is the mean of vod from 3 us to 5 us, which must itself stay within 0.2 %, and
-neither last exit may fall inside that window (laura/wake.tcl). The row takes
-the worst code.
+is the mean of vod from 2.2 us to 2.7 us, which must itself stay within 0.2 %, and
+neither last exit may fall inside that window (laura/wake.tcl). The window
+starts 2.1 us after the edge, so a wake at the 2 us limit still ends before
+it. The row takes the worst code.
 
 The band of 2 % is 40 to 100 uV of vod, against the 0.9 mV that the default
 RELTOL allows on a 0.9 V node, so the deck sets RELTOL to 1e-4 and a maximum

@@ -64,8 +64,16 @@ proc laura::bench::dc {sizes source} {
 
 * differential input around 0.9 V, ramped while vramp_on is 1. The sweep of +-0.8 V
 * reaches past the range edge at every corner and code; the widest range, 1.32 Vpp
-* at ss_hot CODE 15, ends at 0.66 V (+-0.6 V did not reach it).
-vramp ramp 0 pwl(0 -0.8 1.6m 0.8)
+* at ss_hot CODE 15, ends at 0.66 V (+-0.6 V did not reach it). The mismatch
+* samples, at tt and CODE 8 with the kit's MC_MM_SWITCH at 1, sweep +-0.6 V,
+* which holds their widest range (0.87 Vpp) and the +-0.4 V of the tail figure.
+* Points are 4 mV apart, where the range edges are steep and move by under
+* 0.06 % against 2 mV. The shallow edge of CODE 0 keeps 2 mV, because 3 to 4 mV
+* moved it by up to 0.45 %.
+.param span={MC_MM_SWITCH > 0 ? 0.6 : 0.8} ramp_time={MC_MM_SWITCH > 0 ? 1.2m : 1.6m}
+.param point_time={code > 0 ? 4u : 2u}
+.csparam sweep_time={ramp_time} sweep_step={point_time}
+vramp ramp 0 pwl(0 {-span} {ramp_time} {span})
 vramp_on ramp_on 0 1
 bvid vid 0 v = v(ramp) * v(ramp_on)
 einp inp vcm vid 0 0.5
@@ -76,10 +84,13 @@ einn inn vcm vid 0 -0.5
 * Outputs held at 0.9 V plus and minus vdout through conductances of exp(v(hold)) S.
 * A ramp of v(hold) down to -16 (0.11 uS, a thousandth of the conductance the CMFB
 * gives the common mode) frees them without the cold start that an open circuit
-* needs. The 200 kOhm bench resistor is across them while vbench is 1.
+* needs. The ramp takes 40 us, where 200 us gave the same output common mode and
+* supply current. Its end must lie on the sweep's grid of 2 and 4 us, because a
+* breakpoint at 50 us cost the sweep its last point. The 200 kOhm bench resistor
+* is across the outputs while vbench is 1.
 vcmout cmout 0 0.9
 vdout dout 0 0
-vhold_ramp hold_ramp 0 pwl(0 0 200u -16)
+vhold_ramp hold_ramp 0 pwl(0 0 40u -16)
 vhold_on hold_on 0 0
 bhold hold 0 v = v(hold_ramp) * v(hold_on)
 vbench bench 0 0
@@ -98,11 +109,11 @@ evbn vbn_copy 0 xdut.xcore.vbn 0 1
 @REPLICAS@
 
 .control
-* Gm curve and tail currents, outputs held. The input is ramped by 2 mV per 2 us,
+* Gm curve and tail currents, outputs held. The input is ramped by 1 mV per us,
 * slowly enough that no capacitor current counts, because a transient keeps each
 * point's solution for the next one where a dc sweep would start each point cold.
 option interp
-tran 2u 1.6m 0 2u
+tran $&sweep_step $&sweep_time 0 $&sweep_step
 let vid = v(vid)
 let iout = i(vop) - i(von)
 let itail1 = i(vtail1)
@@ -126,7 +137,7 @@ echo "rout_kohm = $&rout_kohm"
 * outputs freed on the bench resistor
 alter vbench dc = 1
 alter vhold_on dc = 1
-tran 2u 200u 0 2u
+tran 2u 40u 0 2u
 let last = length(time) - 1
 let vout_cm_V = (v(outp)[last] + v(outn)[last]) / 2
 let idd_uA = -i(vvdd)[last] * 1e6
@@ -149,19 +160,22 @@ proc laura::bench::value {number} {
     format %.12g $number
 }
 
-# Sine bench: the signal runs 20 periods to settle, then 10 whole periods are kept at
-# 100 points a period for the post-processing's DFT. Saving starts a period early and
+# Sine bench: the signal runs 20 periods to settle, then 5 whole periods are kept at
+# 80 points a period for the post-processing's DFT. Saving starts a period early and
 # the window is cut from the interpolated data, because linearize puts its first
 # point at the start of saving, before the first point simulated there. The first half period runs at
 # half amplitude, which starts the integrating loads at the middle of their swing
 # instead of at a peak, so that only the bench resistor's small phase error is left
 # to settle. The 500 kOhm bench resistor holds the differential output's DC with a
 # pole near 0.65 MHz at tt (with rout near 1.1 MOhm a side), well below the signal.
+# The maximum step is one point (1.25 ns), so that linearize only copies the
+# simulated points. A 1 ns grid with steps of up to 1.5 ns read an ideal linear Gm
+# at -95 dB instead of -108 dB.
 #
 # With load "held" the outputs sit on 0.9 V sources instead, and the table holds
 # the output current iout in place of vod, for studies against frequency where
 # the bench resistor would no longer be small beside the load capacitance.
-proc laura::bench::thd {sizes source {fsig 10e6} {load mim} {points 100}} {
+proc laura::bench::thd {sizes source {fsig 10e6} {load mim} {points 80}} {
     switch -- $load {
         mim {
             set output "* outputs on the cell's own MIM loads, DC held by the bench resistor\nrbench outp outn 500k"
@@ -182,9 +196,9 @@ proc laura::bench::thd {sizes source {fsig 10e6} {load mim} {points 100}} {
 
     set period [expr {1.0 / $fsig}]
     set step [value [expr {$period / $points}]]
-    set column [string map [list @FIRST@ $points @LAST@ [expr {11 * $points}]] $column]
+    set column [string map [list @FIRST@ $points @LAST@ [expr {6 * $points}]] $column]
     set save [value [expr {19 * $period}]]
-    set stop [value [expr {30 * $period}]]
+    set stop [value [expr {25 * $period}]]
     set half [value [expr {$period / 2}]]
     set edge [value [expr {$period / 2 + 1e-12}]]
     set run {tran @STEP@ @STOP@ @SAVE@ @STEP@
@@ -200,7 +214,7 @@ echo "@RUN@ @FSIG@" @WRITE@ thd_runs.txt}
     return [string map [list @SOURCE@ $source @SUPPLIES@ [supplies] @OUTPUT@ $output \
         @PROBES@ $probes @COLUMN@ $column @NAME@ $name \
         @REFERENCE@ [reference $sizes] @FSIG@ [value $fsig] \
-        @STEP@ $step @SAVE@ $save @STOP@ $stop @FIRST@ $points @LAST@ [expr {11 * $points}] \
+        @STEP@ $step @SAVE@ $save @STOP@ $stop @FIRST@ $points @LAST@ [expr {6 * $points}] \
         @HALF@ $half @EDGE@ $edge] [string map [list @RUN_0P5@ $first @RUN_0P8@ $second] {gm_cell thd bench
 * written by laura/bench.tcl from @SOURCE@
 .param vdd=1.8 code=8 hd3_0p8=1
@@ -243,17 +257,18 @@ end
 
 # Two-tone bench at f1 and f1 + 100 kHz, 0.25 Vpp each. The window is one whole
 # period of the 100 kHz difference after 2 us to settle, so that both tones and
-# both third-order products fall on whole DFT bins. It is cut as in the sine bench.
-proc laura::bench::im3 {sizes source {f1 10e6} {f2 10.1e6}} {
+# both third-order products fall on whole DFT bins. It is cut and stepped as in the
+# sine bench.
+proc laura::bench::im3 {sizes source {f1 10e6} {f2 10.1e6} {points 80}} {
     set beat [expr {$f2 - $f1}]
-    set step [value [expr {1.0 / $f1 / 100}]]
+    set step [value [expr {1.0 / $f1 / $points}]]
     set save [value [expr {2e-6 - 1.0 / $f1}]]
     set stop [value [expr {2e-6 + 1.0 / $beat}]]
-    set last [expr {100 + round(100 * $f1 / $beat)}]
+    set last [expr {$points + round($points * $f1 / $beat)}]
     return [string map [list @SOURCE@ $source @SUPPLIES@ [supplies] \
         @REFERENCE@ [reference $sizes] @F1@ [value $f1] \
         @F2@ [value $f2] @STEP@ $step @SAVE@ $save @STOP@ $stop \
-        @FIRST@ 100 @LAST@ $last \
+        @FIRST@ $points @LAST@ $last \
         @HALF1@ [value [expr {0.5 / $f1}]] \
         @EDGE1@ [value [expr {0.5 / $f1 + 1e-12}]] \
         @HALF2@ [value [expr {0.5 / $f2}]] \
@@ -386,7 +401,10 @@ echo "shunt_pd_nA = $&shunt_pd_nA"
 # the settled window that sets the final value, Vid and the load; each further
 # line a code and its table. The band of 2 % is 40 to 100 uV of vod, so RELTOL
 # is 1e-4. Gear integration is used because trapezoidal steps of 20 ns rang by
-# +-0.25 % on vod at ff_hot once the cell had settled.
+# +-0.25 % on vod at ff_hot once the cell had settled. Steps of up to 40 ns
+# read the stand-in's t_wake 10 ns early, so the step stays at 20 ns. The
+# settled window runs from 2.1 us after the edge, just past the 2 us limit on
+# t_wake, for 0.5 us.
 proc laura::bench::wake {sizes source {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
     set ten 1e-07
     set edge [value [expr {$ten + 1e-9}]]
@@ -401,7 +419,7 @@ proc laura::bench::wake {sizes source {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
         for {set bit 0} {$bit < 4} {incr bit} {
             lappend runs "alter vbit$bit dc = [expr {($code >> $bit) & 1}]"
         }
-        lappend runs "tran 10n 5u 0 20n" \
+        lappend runs "tran 10n 2.7u 0 20n" \
             "let vod = v(outp) - v(outn)" \
             "let vcm_out = (v(outp) + v(outn)) / 2" \
             "wrdata $table vod vcm_out" \
@@ -431,7 +449,7 @@ xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
 option reltol=1e-4 method=gear
 set wr_singlescale
 set wr_vecnames
-echo "wake t_en=@TEN@ settled=3e-06 vid=0.01 rload=10000" > wake_runs.txt
+echo "wake t_en=@TEN@ settled=2.2e-06 vid=0.01 rload=10000" > wake_runs.txt
 @RUNS@
 .endc
 .end
@@ -443,7 +461,7 @@ echo "wake t_en=@TEN@ settled=3e-06 vid=0.01 rload=10000" > wake_runs.txt
 # positive peak. The load is then opened, so that the MIM loads keep what they
 # held, and the input drops to the wake bench's 10 mV for 20 us of sleep. EN and
 # the source rise again with the 10 kOhm load of the wake bench. The tables are
-# those of the wake bench, at one code.
+# those of the wake bench, at one code, with the settled window placed as there.
 proc laura::bench::rewake {sizes source {code 0}} {
     if {![string is integer -strict $code] || $code < 0 || $code > 15} {
         error "code \"$code\" is not 0 to 15"
@@ -487,9 +505,9 @@ xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
 option reltol=1e-4 method=gear
 set wr_singlescale
 set wr_vecnames
-echo "wake t_en=@WAKE@ settled=2.4e-05 vid=0.01 rload=10000" > wake_runs.txt
+echo "wake t_en=@WAKE@ settled=2.3125e-05 vid=0.01 rload=10000" > wake_runs.txt
 @BITS@
-tran 10n 26u 0 20n
+tran 10n 23.625u 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata @TABLE@ vod vcm_out

@@ -81,7 +81,7 @@ proc laura::report::deck {sizes bench corner code} {
     }
     set sweep_start [string first "option interp" $bench]
     set sweep_end [string first "wrdata dc_sweep.txt" $bench]
-    if {$sweep_start < 0 || $sweep_end < 0} {
+    if {$sweep_start < 0 || $sweep_end < $sweep_start} {
         error "the dc bench has no Gm sweep"
     }
     set sweep [string range $bench $sweep_start [expr {[string first \n $bench $sweep_end] - 1}]]

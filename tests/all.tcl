@@ -17,14 +17,75 @@ if {[file isfile $pending]} {
     }
     close $channel
 }
+# -j N runs N files side by side, one per core by default. Each file has its
+# own temporary folder under build/tests, so they do not meet there.
+set jobs 1
+if {![catch {exec nproc} cores] && [string is digit -strict $cores] && $cores > 0} {
+    set jobs $cores
+}
+if {[lindex $argv 0] eq "-j"} {
+    set jobs [lindex $argv 1]
+    if {![string is digit -strict $jobs] || $jobs < 1} {
+        puts "all.tcl: -j takes a whole number of files at a time, not \"$jobs\""
+        exit 2
+    }
+    set argv [lrange $argv 2 end]
+}
+
+# files side by side, each one's output printed whole when it ends. The files
+# that simulate longest start first, so that no core waits at the end.
+set queue [lsort [glob -nocomplain -directory $testdir *.test]]
+foreach slow {thdbench.test prediction.test} {
+    set index [lsearch -exact $queue [file join $testdir $slow]]
+    if {$index >= 0} {
+        set queue [linsert [lreplace $queue $index $index] 0 [file join $testdir $slow]]
+    }
+}
+set running 0
+array set outputs {}
+array set statuses {}
+
+proc start_next {} {
+    global queue running jobs shell argv
+    while {$running < $jobs && [llength $queue] > 0} {
+        set queue [lassign $queue file]
+        set channel [open |[list $shell $file {*}$argv 2>@1] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list collect $channel $file]
+        incr running
+    }
+}
+
+proc collect {channel file} {
+    global outputs statuses running
+    append outputs($file) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set statuses($file) [catch {close $channel}]
+    puts [string trimright $outputs($file) \n]
+    flush stdout
+    incr running -1
+    start_next
+    if {$running == 0} {
+        set ::finished 1
+    }
+}
+
+start_next
+if {$running > 0} {
+    vwait finished
+}
+
 set failed_names {}
 set defined {}
 set broken 0
 
 foreach file [lsort [glob -nocomplain -directory $testdir *.test]] {
     set name [file tail $file]
-    set status [catch {exec $shell $file {*}$argv 2>@1} output]
-    puts $output
+    set status $statuses($file)
+    set output $outputs($file)
 
     set channel [open $file r]
     set text [read $channel]

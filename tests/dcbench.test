@@ -3,8 +3,8 @@ namespace import tcltest::*
 
 set testdir [file dirname [file normalize [info script]]]
 set root [file dirname $testdir]
-file mkdir [file join $root build tests]
-configure -tmpdir [file join $root build tests]
+file mkdir [file join $root build tests dcbench]
+configure -tmpdir [file join $root build tests dcbench]
 set cases [file join $testdir cases]
 lappend auto_path [file join $root laura]
 package require laura
@@ -27,10 +27,10 @@ proc device {name parameter} {
     return "@m.xdut.xcore.x$name.msky130_fd_pr__nfet_01v8\[$parameter\]"
 }
 
-# dc bench on one degenerated pair
+# dc bench on one degenerated pair, at CODE 0 for the finer sweep (the pair has no code pins)
 set pair [file join $cases pair_standin.spice]
 set pair_run [makeDirectory pair_dc]
-set pair_log [laura::ngspice::run [laura::ngspice::compose [bench_text] tt [list $pair]] $pair_run]
+set pair_log [laura::ngspice::run [laura::ngspice::compose [bench_text] tt [list $pair] {code 0}] $pair_run]
 set pair_figures [laura::measure::figures [file join $pair_run dc_sweep.txt]]
 
 set prints [list [device m1 gm] [device m1 gmbs] [device m1 gds] [device mr gds] [device mt1_1 gds] \
@@ -87,6 +87,53 @@ set cell_figures [dict merge [laura::ngspice::figures $cell_log] \
 test dc-cell-figures {the bench prints every figure of the measurement table} -body {
     lsort [dict keys $cell_figures]
 } -result {gm_center_uS idd_uA offset_mV range_at_end range_vpp rout_kohm tail_dI_pct viref_pd_V vout_cm_V}
+
+proc spacing {run} {
+    set vid [dict get [laura::measure::read_table [file join $run dc_sweep.txt]] vid]
+    set steps [lmap low [lrange $vid 0 end-1] high [lrange $vid 1 end] {expr {$high - $low}}]
+    list [llength $vid] [format %.4f [lindex $vid 0]] [format %.4f [lindex $vid end]] \
+        [format %.6f [tcl::mathfunc::min {*}$steps]] [format %.6f [tcl::mathfunc::max {*}$steps]]
+}
+
+test dc-cell-spacing {at CODE 8 the sweep table holds a point every 4 mV from -0.8 to +0.8 V} -body {
+    spacing $cell_run
+} -result {401 -0.8000 0.8000 0.004000 0.004000}
+
+test dc-code0-spacing {at CODE 0 the points are 2 mV apart} -body {
+    spacing $pair_run
+} -result {801 -0.8000 0.8000 0.002000 0.002000}
+
+# A mismatch sample as the sign-off writes it, with the kit's switch set last
+set sample_run [makeDirectory sample_dc]
+laura::ngspice::run [string map [list "\n.end\n" "\n.param MC_MM_SWITCH=1\n.end\n"] \
+    [laura::ngspice::compose [bench_text] tt \
+        [list [file join $root cells gm_core.spice] [file join $root cells gm_cell.spice]]]] $sample_run
+
+test dc-sample-span {a mismatch sample sweeps +-0.6 V in 4 mV points} -body {
+    spacing $sample_run
+} -result {301 -0.6000 0.6000 0.004000 0.004000}
+
+# The release of the outputs over the bench's 40 us against 200 us, on the
+# schematic at ss_cold and CODE 0, where the CMFB is slowest
+proc release {length} {
+    set text [string map [list "pwl(0 0 40u -16)" "pwl(0 0 ${length}u -16)"] [bench_text]]
+    set cut [string first ".control" $text]
+    set control [list .control "alter vramp_on dc = 0" "alter vbench dc = 1" "alter vhold_on dc = 1" \
+        "tran 2u ${length}u 0 2u" "let last = length(time) - 1" \
+        {let vout_cm_V = (v(outp)[last] + v(outn)[last]) / 2} {let idd_uA = -i(vvdd)[last] * 1e6} \
+        {echo "vout_cm_V = $&vout_cm_V"} {echo "idd_uA = $&idd_uA"} .endc .end]
+    set deck "[string range $text 0 $cut-1][join $control \n]\n"
+    laura::ngspice::figures [laura::ngspice::run [laura::ngspice::compose $deck ss_cold \
+        [list [file join $::root cells gm_core.spice] [file join $::root cells gm_cell.spice]] {code 0}] \
+        [makeDirectory release_$length]]
+}
+
+test dc-release-time {freeing the outputs over 40 us reads the common mode and supply current of 200 us} -body {
+    set short [release 40]
+    set long [release 200]
+    list [expr {abs([dict get $short vout_cm_V] - [dict get $long vout_cm_V]) < 0.1e-3}] \
+        [expr {abs([dict get $short idd_uA] / [dict get $long idd_uA] - 1.0) < 1e-3}]
+} -result {1 1}
 
 test dc-iref-path {with EN low IREF keeps a DC path between 0 V and VDD} -body {
     set value [dict get $cell_figures viref_pd_V]

@@ -144,6 +144,14 @@ test read-8 {NaN field} -body {
     read_table [file join $cases dc_nan.txt]
 } -returnCodes error -match glob -result {*line 4, column iout: "nan" is not a number}
 
+test read-one-column {a table of a single column keeps its name and values} -body {
+    read_table [file join $cases measure_one_column.txt]
+} -result {vid {-0.25 0.05 0.3}}
+
+test read-one-column-empty {a single header name without rows} -body {
+    read_table [file join $cases measure_one_column_header.txt]
+} -returnCodes error -result "dc table [file join $cases measure_one_column_header.txt]: no data rows"
+
 test read-9 {missing tail column} -body {
     figures [file join $cases dc_missing_column.txt]
 } -returnCodes error -match glob -result {*missing column itail4}
@@ -354,6 +362,46 @@ test range-order-code0 {the fitted range at CODE 0 absorbs the noise of either l
     expr {$change < 0.5 ? "ok" : [format "%.4f and %.4f Vpp, %.2f %% apart" {*}$ranges $change]}
 } -result ok
 
+# The mismatch samples sweep +-0.6 V in 4 mV points instead of +-0.8 V in 2 mV.
+# Their tightest point is the widest range, sample 3 at 0.872 Vpp, whose edge
+# lies at 0.436 V. This table is that sample's 2 mV run of the extracted cell,
+# cut to +-0.6 V. The cut must print the figures that the sign-off printed from
+# the whole sweep, and every second point of it must hold them within 0.3 % (Gm
+# and range), 0.05 mV (offset) and 1 % (tails).
+set sample [figures [file join $cases dc_sample3_0p6.txt]]
+
+test span-sample-widest {the widest mismatch sample reads the same from a +-0.6 V sweep} -body {
+    list [format %.6g [dict get $sample range_vpp]] [format %.6g [dict get $sample gm_center_uS]] \
+        [format %.6g [dict get $sample offset_mV]] [format %.6g [dict get $sample tail_dI_pct]] \
+        [dict get $sample range_at_end]
+} -result {0.871808 71.1551 -2.22369 2.79183 0}
+
+test spacing-sample-widest {4 mV points hold the figures of the widest mismatch sample} -body {
+    set table [read_table [file join $cases dc_sample3_0p6.txt]]
+    set coarse {}
+    dict for {name values} $table {
+        set kept {}
+        for {set i 0} {$i < [llength $values]} {incr i 2} {
+            lappend kept [lindex $values $i]
+        }
+        dict set coarse $name $kept
+    }
+    set path [makeFile {} sample3_4mv.txt]
+    set channel [open $path w]
+    puts $channel [join [dict keys $coarse] " "]
+    set count [llength [dict get $coarse vid]]
+    for {set i 0} {$i < $count} {incr i} {
+        puts $channel [join [lmap name [dict keys $coarse] {lindex [dict get $coarse $name] $i}] " "]
+    }
+    close $channel
+    set four [figures $path]
+    list $count \
+        [expr {abs([dict get $four range_vpp] / [dict get $sample range_vpp] - 1.0) < 0.003}] \
+        [expr {abs([dict get $four gm_center_uS] / [dict get $sample gm_center_uS] - 1.0) < 0.003}] \
+        [expr {abs([dict get $four offset_mV] - [dict get $sample offset_mV]) < 0.05}] \
+        [expr {abs([dict get $four tail_dI_pct] / [dict get $sample tail_dI_pct] - 1.0) < 0.01}]
+} -result {301 1 1 1 1}
+
 # tail current movement
 test tail-1 {unequal tails, both orders} -body {
     set square [tail $vid square 0.3]
@@ -377,7 +425,23 @@ test tail-4 {zero tail at the center} -body {
 test tail-5 {sweep narrower than the span} -body {
     set narrow [sweep 0.3 0.002]
     tail_dI_pct $narrow [list [tail $narrow square 0.3]]
-} -returnCodes error -match glob -result {*does not cover |Vid| <= 0.4 V}
+} -returnCodes error -result {dc sweep -0.3 .. 0.3 V does not cover |Vid| <= 0.4 V}
+
+# sweeps short of the span at one end, printed with both ends
+test tail-5-low {sweep just short of the span below zero} -body {
+    set short {-0.399 -0.2 0.0 0.2 0.4 0.6}
+    tail_dI_pct $short [list [tail $short square 0.3]]
+} -returnCodes error -result {dc sweep -0.399 .. 0.6 V does not cover |Vid| <= 0.4 V}
+
+test tail-5-high {sweep just short of the span above zero} -body {
+    set short {-0.6 -0.4 -0.2 0.0 0.2 0.399}
+    tail_dI_pct $short [list [tail $short square 0.3]]
+} -returnCodes error -result {dc sweep -0.6 .. 0.399 V does not cover |Vid| <= 0.4 V}
+
+test tail-5-edge {sweep ending exactly at the span on both sides} -body {
+    set edge {-0.4 -0.2 0.0 0.2 0.4}
+    format %.4f [tail_dI_pct $edge [list [tail $edge square 0.3]]]
+} -result 0.3000
 
 test tail-6 {no tail columns} -body {
     tail_dI_pct $vid {}

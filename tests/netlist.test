@@ -2,8 +2,9 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set testdir [file dirname [file normalize [info script]]]
-file mkdir [file join $testdir .. build tests]
-configure -tmpdir [file join $testdir .. build tests]
+set root [file dirname $testdir]
+file mkdir [file join $root build tests netlist]
+configure -tmpdir [file join $root build tests netlist]
 set cases [file join $testdir cases]
 lappend auto_path [file join $testdir .. laura]
 package require laura
@@ -21,6 +22,16 @@ proc written {sizes_file} {
         close $channel
     }
     return $result
+}
+
+proc same_bytes {path other} {
+    set contents {}
+    foreach file [list $path $other] {
+        set channel [open $file rb]
+        lappend contents [read $channel]
+        close $channel
+    }
+    string equal {*}$contents
 }
 
 proc instances {lines} {
@@ -133,13 +144,44 @@ test bench-iref {the bench's reference current comes from iref_uA} -body {
 test laura-unknown-command {an unknown command is named before the usage} -body {
     lassign [laura frobnicate] status output
     list $status [lrange [split $output \n] 0 1]
-} -result {2 {{laura: unknown command "frobnicate"} {usage: laura netlist ?SIZES? | laura layout ?SIZES? | laura benches ?SIZES? | laura gds | laura check SPEC | laura report ?-j JOBS?}}}
+} -result {2 {{laura: unknown command "frobnicate"} {usage: laura netlist ?-o DIR? ?SIZES? | laura layout ?SIZES? | laura benches ?-o DIR? ?SIZES? | laura gds | laura check SPEC | laura report ?-j JOBS?}}}
 
 # The empty sizes file keeps cells/ safe should the argument check ever be lost
 test laura-extra-argument {a word after the sizes file is named} -body {
     lassign [laura netlist [file join $cases sizes_empty.sizes] extra] status output
     list $status [lindex [split $output \n] 0]
 } -result {2 {laura: unexpected argument "extra"}}
+
+# output folder
+test laura-output-netlist {netlist -o writes netlists equal to the committed ones} -body {
+    removeDirectory output_netlist
+    set folder [makeDirectory output_netlist]
+    lassign [laura netlist -o $folder] status output
+    list $status [lsort [glob -tails -directory $folder *]] [lmap name {gm_core gm_cell} {
+        same_bytes [file join $folder $name.spice] [file join $root cells $name.spice]
+    }]
+} -result {0 {gm_cell.spice gm_core.spice} {1 1}}
+
+test laura-output-benches {benches -o writes benches equal to the committed ones} -body {
+    removeDirectory output_benches
+    set folder [makeDirectory output_benches]
+    lassign [laura benches -o $folder] status output
+    set names [lsort [glob -tails -directory $folder *]]
+    list $status [string equal $names [lsort [glob -tails -directory [file join $root benches] *.sp]]] \
+        [lsort -unique [lmap name $names {same_bytes [file join $folder $name] [file join $root benches $name]}]]
+} -result {0 1 1}
+
+test laura-output-missing {-o without a folder is named before the usage} -body {
+    lassign [laura netlist -o] status output
+    list $status [lindex [split $output \n] 0]
+} -result {2 {laura: netlist -o needs an output folder}}
+
+test laura-output-extra {a word after -o DIR SIZES is named and nothing is written} -body {
+    set folder [file join [temporaryDirectory] output_extra]
+    file delete -force $folder
+    lassign [laura benches -o $folder [file join $cases sizes_empty.sizes] extra] status output
+    list $status [lindex [split $output \n] 0] [file exists $folder]
+} -result {2 {laura: unexpected argument "extra"} 0}
 
 # layout writes only to build/, so a reader that let the file through would touch no committed file
 test laura-bad-sizes {a bad sizes file stops the command with its line} -body {
@@ -218,7 +260,6 @@ test netlist-load-value {each load is 1.2 pF within 1 %} -body {
 } -result 1
 
 test netlist-committed {the committed sizes give the committed netlists} -body {
-    set root [file join $testdir ..]
     set fresh [written [file join $root designs gm_cell.sizes]]
     set differ {}
     foreach name {gm_core gm_cell} {

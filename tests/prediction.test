@@ -3,8 +3,8 @@ namespace import tcltest::*
 
 set testdir [file dirname [file normalize [info script]]]
 set root [file dirname $testdir]
-file mkdir [file join $root build tests]
-configure -tmpdir [file join $root build tests]
+file mkdir [file join $root build tests prediction]
+configure -tmpdir [file join $root build tests prediction]
 set cases [file join $testdir cases]
 lappend auto_path [file join $root laura]
 package require laura

@@ -2,8 +2,8 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set testdir [file dirname [file normalize [info script]]]
-file mkdir [file join $testdir .. build tests]
-configure -tmpdir [file join $testdir .. build tests]
+file mkdir [file join $testdir .. build tests spec]
+configure -tmpdir [file join $testdir .. build tests spec]
 set cases [file join $testdir cases]
 lappend auto_path [file join $testdir .. laura]
 package require laura
@@ -175,7 +175,7 @@ test laura-check-bad {a bad spec stops laura check with the reader's message} -b
 test laura-check-no-spec {laura check without a spec file prints the usage} -body {
     lassign [laura check] status output
     list $status [lrange [split $output \n] 0 1]
-} -result {2 {{laura: check needs a spec file} {usage: laura netlist ?SIZES? | laura layout ?SIZES? | laura benches ?SIZES? | laura gds | laura check SPEC | laura report ?-j JOBS?}}}
+} -result {2 {{laura: check needs a spec file} {usage: laura netlist ?-o DIR? ?SIZES? | laura layout ?SIZES? | laura benches ?-o DIR? ?SIZES? | laura gds | laura check SPEC | laura report ?-j JOBS?}}}
 
 # file and dict errors
 test spec-missing-file {a missing spec file is named} -body {

@@ -3,8 +3,8 @@ namespace import tcltest::*
 
 set testdir [file dirname [file normalize [info script]]]
 set root [file dirname $testdir]
-file mkdir [file join $root build tests]
-configure -tmpdir [file join $root build tests]
+file mkdir [file join $root build tests thdbench]
+configure -tmpdir [file join $root build tests thdbench]
 set cases [file join $testdir cases]
 lappend auto_path [file join $root laura]
 package require laura
@@ -12,9 +12,9 @@ package require laura
 set sizes [laura::sizes::read [file join $root designs gm_cell.sizes]]
 set schematic [list [file join $root cells gm_core.spice] [file join $root cells gm_cell.spice]]
 
-proc simulate {name deck includes {params {}}} {
+proc simulate {name deck includes {params {}} {corner tt}} {
     set directory [makeDirectory $name]
-    laura::ngspice::run [laura::ngspice::compose $deck tt $includes $params] $directory
+    laura::ngspice::run [laura::ngspice::compose $deck $corner $includes $params] $directory
     return $directory
 }
 
@@ -30,6 +30,31 @@ proc cubic_hd3 {c amplitude} {
 proc cubic_im3 {c amplitude} {
     laura::spectrum::db [expr {0.75 * $c * $amplitude**3 / ($amplitude + 2.25 * $c * $amplitude**3)}]
 }
+
+# The bench keeps 5 periods after 19 periods of settling. Its tightest point is
+# CODE 0 at ff_cold, the largest THD. This table is that run of the extracted
+# cell with the former 10-period window. Its first 5 periods, and its last 5,
+# must give THD, HD2 and HD3 within 0.2 dB of all 10.
+test thd-window-code0 {five periods read the ff_cold CODE 0 harmonics as ten did} -body {
+    set table [laura::measure::read_table [file join $cases thd_code0_ff_cold.txt] "thd table"]
+    set times [dict get $table window]
+    set vod [dict get $table vod]
+    set ten [laura::spectrum::thd $times $vod 10e6]
+    set result [list [format %.2f [dict get $ten thd_db]]]
+    foreach {first last} {0 500 500 1000} {
+        set five [laura::spectrum::thd [lrange $times $first $last] [lrange $vod $first $last] 10e6]
+        foreach key {thd_db hd2_db hd3_db} {
+            lappend result [expr {abs([dict get $five $key] - [dict get $ten $key]) < 0.2}]
+        }
+    }
+    return $result
+} -result {-36.85 1 1 1 1 1 1}
+
+test thd-window-deck {the deck saves from 19 periods and keeps 5 at 1.25 ns steps} -body {
+    set text [laura::bench::thd $sizes test]
+    list [regexp -all -line {^ *tran 1.25e-09 2.5e-06 1.9e-06 1.25e-09$} $text] \
+        [regexp -all -line {^ *let window = time\[80,480\]$} $text]
+} -result {2 2}
 
 # stand-ins through the sign-off decks
 set thd_deck [laura::bench::thd $sizes test]
@@ -112,14 +137,17 @@ test thd-slow-static {HD3 of a 100 kHz sine lies within 1 dB of the static curve
     near [dict get $dynamic hd3_db] [dict get $static hd3_db] 1.0
 } -result ok
 
-# the sign-off deck at its own step and at half of it
-set full [laura::spectrum::thd_figures [simulate full_step $thd_deck $schematic {hd3_0p8 0}]]
+# The sign-off deck at its own step and at half of it, at CODE 0 and ff_cold,
+# where THD is largest. HD2 of the symmetric schematic lies near -106 dB, the
+# solver's floor, so it is held to the floor test's bound instead.
+set full [laura::spectrum::thd_figures [simulate full_step $thd_deck $schematic {code 0 hd3_0p8 0} ff_cold]]
 set half [laura::spectrum::thd_figures \
-    [simulate half_step [laura::bench::thd $sizes test 10e6 mim 200] $schematic {hd3_0p8 0}]]
+    [simulate half_step [laura::bench::thd $sizes test 10e6 mim 160] $schematic {code 0 hd3_0p8 0} ff_cold]]
 
-test thd-step-halved {halving the time step moves THD at 0.5 Vpp by less than 0.5 dB} -body {
-    near [dict get $half thd_0p5_db] [dict get $full thd_0p5_db] 0.5
-} -result ok
+test thd-step-halved {halving the time step at ff_cold CODE 0 moves THD and HD3 by less than 0.2 dB} -body {
+    list {*}[lmap key {thd_0p5_db hd3_0p5_db} {near [dict get $half $key] [dict get $full $key] 0.2}] \
+        [expr {[dict get $full hd2_0p5_db] < -100 && [dict get $half hd2_0p5_db] < -100}]
+} -result {ok ok 1}
 
 test thd-codes-skip {with hd3_0p8 = 0 the deck runs 0.5 Vpp alone} -body {
     lsort [lsearch -all -inline [dict keys $full] *0p8*]

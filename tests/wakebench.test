@@ -3,8 +3,8 @@ namespace import tcltest::*
 
 set testdir [file dirname [file normalize [info script]]]
 set root [file dirname $testdir]
-file mkdir [file join $root build tests]
-configure -tmpdir [file join $root build tests]
+file mkdir [file join $root build tests wakebench]
+configure -tmpdir [file join $root build tests wakebench]
 set cases [file join $testdir cases]
 lappend auto_path [file join $root laura]
 package require laura
@@ -222,6 +222,28 @@ test wakepost-3 {a settled window that is not settled prints no figure} -body {
 test wakepost-4 {SIGNOFF_DIR not set} -body {
     run_post ""
 } -result {1 {wakepost: SIGNOFF_DIR is not set}}
+
+# The settled window starts 2.1 us after the EN edge and lasts 0.5 us. Its
+# tightest point is the slowest wake, CODE 0 at ss_cold (0.61 us). This table is
+# that run of the extracted cell over the former 5 us, whose window ran from
+# 3 us. Cut at the new end and read from the new start, it must give the same
+# t_wake and final vod.
+test wake-window-code0 {the shorter window reads the slowest wake as the 3 to 5 us window did} -body {
+    lassign [laura::wake::read_table [file join $cases wake_code0_ss_cold wake_00.txt]] times vod vcm
+    set long [laura::wake::settle $times $vod $vcm 1e-7 3e-6]
+    set last [lsearch -bisect -real $times 2.7e-6]
+    set short [laura::wake::settle [lrange $times 0 $last] [lrange $vod 0 $last] [lrange $vcm 0 $last] 1e-7 2.2e-6]
+    list [format %.4f [expr {[dict get $short t_wake] * 1e6}]] \
+        [expr {abs([dict get $short t_wake] - [dict get $long t_wake]) < 1e-9}] \
+        [expr {abs([dict get $short vod_final] / [dict get $long vod_final] - 1.0) < 1e-4}]
+} -result {0.6089 1 1}
+
+test wake-window-limit {the bench's window starts after a wake at the 2 us limit and lasts 0.5 us} -body {
+    set text [laura::bench::wake [laura::sizes::read [file join $root designs gm_cell.sizes]] test {0}]
+    regexp {t_en=(\S+) settled=(\S+)} $text -> t_en settled
+    regexp {tran 10n (\S+)u 0 20n} $text -> stop
+    list [expr {$settled - $t_en > 2e-6}] [format %.3g [expr {$stop * 1e-6 - $settled}]]
+} -result {1 5e-07}
 
 # simulations at tt
 set sizes [laura::sizes::read [file join $root designs gm_cell.sizes]]

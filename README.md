@@ -15,7 +15,9 @@ A failing test that is listed as laura:miss:NAME in signoff/pending is a known m
 
 `make` stops at once, naming PDK_ROOT, when that variable is unset. The sign-off runs JOBS simulations at a time, every core by default (`make JOBS=2`), and the whole of `.ci/run` took 3397 s (57 minutes) pinned to two cores of this workstation with nothing else running, in a clean-clone run of abcccf8, which adds the model's tests and the fault entry, and 3520 s in a second such run of 2abce50, which adds three small tests. Of the first, `make test` and `make build` took about 5 minutes, the sign-off's simulations 3057 s and the fault entry 40 s. The dc bench's ramp was cut from +-1 V to +-0.8 V for that run, which took each dc run from 40 to 44 s down to 28 to 33 s and left every figure the same. The margin under the 60-minute budget is only 1 to 3 minutes, so the next benches must free time before they add any. The project's CI run of 9e5c74e took 1397 s. `make build` stops after the layouts, and `make lock` copies the locked limits of the specification into signoff/ when they change. The tests need ngspice and PDK_ROOT too, because some of them simulate the schematic and run Magic.
 
-The cell is changed by editing designs/gm_cell.sizes, a dict of device groups (w of one finger in um, l, nf, and whole numbers of units or series devices). The reader refuses a key or field given twice, a number that is not plain decimal (010, 0x5) and an unknown name, each with its line. Then `make` writes everything again from it.
+The cell is changed by editing designs/gm_cell.sizes, a dict of device groups (w of one finger in um, l, nf, and whole numbers of units or series devices). The reader refuses a key or field given twice, a number that is not plain decimal (010, 0x5) and an unknown name, each with its line. Then `make views` writes the netlists in cells/ and the benches in benches/ again, and they are committed together with the sizes.
+
+`make` itself never touches those committed copies. It writes its own netlists and benches into build/cells and build/benches, and the sign-off's rebuilt check fails when a committed file differs from the one just built. A commit that changed the sizes or a generator without `make views` is therefore caught by CI instead of being repaired there. The sign-off, the unit tests, `laura report` and the linearity study read the committed copies.
 
 ## Sign-off
 
@@ -58,11 +60,11 @@ spec/gm_cell.spec holds the specification that LAURA sizes for: the rows of the 
 | path | contents |
 |---|---|
 | laura/ | the Tcl package: sizes, spec (the specification reader), circuit, netlist, bench, layout, measure (dc figures), spectrum (THD and IM3), wake (wake-up time), power (the sleep current's shunt floor), extract (device fits), model (the Gm model), report (predicted against simulated Gm), ngspice |
-| bin/laura | `laura netlist`, `laura benches`, `laura layout`, each with an optional sizes file, `laura gds`, which runs the layout scripts through Magic, `laura check SPEC`, which reads a specification and prints it back, and `laura report`, which compares the Gm model with the schematic |
+| bin/laura | `laura netlist`, `laura benches`, `laura layout`, each with an optional sizes file (netlist and benches write to cells/ and benches/ unless `-o DIR` names another folder), `laura gds`, which runs the layout scripts through Magic, `laura check SPEC`, which reads a specification and prints it back, and `laura report`, which compares the Gm model with the schematic |
 | spec/ | the specification of gm_cell as a Tcl dict (gm_cell.spec) |
 | designs/ | size dicts; gm_cell.sizes is the one that is built |
-| cells/ | generated SPICE netlists of gm_core and gm_cell |
-| benches/ | generated ngspice testbenches |
+| cells/ | generated SPICE netlists of gm_core and gm_cell, rewritten by `make views` |
+| benches/ | generated ngspice testbenches, rewritten by `make views` |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tcltest files and their inputs in tests/cases |
 | study/ | the linearity study, run by `make characterise` |
