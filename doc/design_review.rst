@@ -181,7 +181,16 @@ of the plan in which nothing was simulated.
        which saved about 12 s a dc run and left every figure the same. Then
        ``.ci/run`` took 3397 s on two cores with nothing else running (clean
        clone of abcccf8) and 3520 s for 2abce50, 1 to 3 minutes under the
-       budget, so the next benches must free time before they add any.
+       budget. For 10166eb it took 3469 s, of which the sign-off's
+       simulations took 3168 s and the two-tone run 418 s alone at the end.
+       The benches were then cut down, each change checked on the extracted
+       netlists of that build: 4 mV points and a +-0.6 V sweep for the
+       mismatch samples, 4 mV at CODE 8 and 15 (CODE 0 keeps 2 mV), a 40 us
+       release of the outputs, five periods at 1.25 ns in the thd bench,
+       1.25 ns steps in the im3 bench and a 0.5 us settled window in the
+       wake benches, with the im3 row listed first and the test files run
+       side by side. ``.ci/run`` then took 2151 s on two cores with nothing
+       else running (clean clone of 9335e64), 21 minutes under the budget.
    * - C1
      - At CODE 0 the range falls to about 0.71 of its CODE 8 value and HD3
        at 0.5 Vpp rises by about 6 dB, yet only wake-up is run over the

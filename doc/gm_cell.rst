@@ -190,23 +190,24 @@ Bench
 The dc bench (benches/dc.sp, written by laura/bench.tcl) ramps Vid from -0.8 V
 to +0.8 V in a transient of 1.6 ms, with the outputs held at 0.9 V. Output
 points are 2 mV apart at CODE 0 and 4 mV apart at the other codes, and the
-mismatch samples (tt, CODE 8) sweep only +-0.6 V. The ramp stands in for a dc sweep because the sign-off runs ngspice
-in its HSPICE compatibility mode, in which a dc sweep solves every point from
-a cold start. On the extracted cell that took 60 to 330 s a run, and the ramp
-takes most of a run, mainly in factorising the RC netlist's 2073 equations
-(20.9 s of the 27 s that the 2 ms ramp took at tt, by ngspice's rusage). The ramp ran from -1 V to +1 V until the widest range (1.32 Vpp at
-ss_hot CODE 15) showed that +-0.8 V is enough, and the run that frees the
-outputs now takes 2 us steps instead of 1 us. On the extracted netlists of four
-runs of the CI of 1d143d2 (tt, ss_hot CODE 15, ss_cold CODE 0 and mismatch
-sample 38) both changes left every printed figure the same to the last digit
-and cut each run from 40 to 44 s to 28 to 33 s.
+mismatch samples (tt, CODE 8) sweep only +-0.6 V. The ramp stands in for a dc
+sweep because the sign-off runs ngspice in its HSPICE compatibility mode, in
+which a dc sweep solves every point from a cold start. On the extracted cell
+that took 60 to 330 s a run, and the ramp takes most of a run, mainly in
+factorising the RC netlist's 2073 equations (20.9 s of the 27 s that the 2 ms
+ramp took at tt, by ngspice's rusage). The ramp ran from -1 V to +1 V until
+the widest range (1.32 Vpp at ss_hot CODE 15) showed that +-0.8 V is enough.
+After the sweep the outputs are freed over 40 us onto the bench resistor for
+the common mode and the supply current.
 
-The coarser points and the shorter sample sweep save CI time. They were run on
-the extracted netlists of one CI build (10166eb), where 4 mV points moved the
-range at CODE 8 and 15 and in the 40 samples by at most 0.06 %, Gm(0) by
-0.004 % and the offset by 0.4 uV. At CODE 0 the 5 % edge lies on a slope of
-only 0.25 to 0.6 per volt, and any change of the points moves it by the
-solver's noise. 4 mV moved the ss_cold range by 0.36 %, 3.2 mV the ff_cold
+The coarser points, the shorter sample sweep and the shorter release save CI
+time. They were run on the extracted netlists of the CI build of 10166eb,
+where 4 mV points moved the range at CODE 8 and 15 and in the 40 samples by at
+most 0.06 %, Gm(0) by 0.004 %, the tail figure by 0.02 % and the offset by
+0.23 uV. The release over 40 us instead of 200 us left the common mode within
+1 uV and the supply current within 0.001 %. At CODE 0 the 5 % edge lies on a
+slope of only 0.25 to 0.6 per volt, and any change of the points moves it by
+the solver's noise. 4 mV moved the ss_cold range by 0.36 %, 3.2 mV the ff_cold
 range by 0.45 %, and 1 mV and 0.5 mV points gave ranges 0.05 % apart that lie
 within 0.2 % of the 2 mV figure, so CODE 0 keeps 2 mV. The widest sample
 (0.872 Vpp, sample 3) has its edge at 0.436 V, so +-0.6 V holds it and the
@@ -253,20 +254,22 @@ their differential DC. With rout near 1.1 MOhm a side at tt, it puts the pole
 of the output near 0.65 MHz, well below the signal. The first half period runs
 at half amplitude, so the integrators start at the middle of their swing and
 only the resistor's small phase error is left to settle. The transient runs
-25 periods with a maximum step of 1.5 ns and keeps periods 20 to 24 at 100
-points a period (1 ns), cut from linearize's output one period after saving
-starts, because linearize puts its first point at the start of saving.
+25 periods in steps of 1.25 ns, 80 points a period, and keeps periods 20 to
+24, cut from linearize's output one period after saving starts, because
+linearize puts its first point at the start of saving. The maximum step equals
+the output step, so linearize only copies simulated points.
 
-The bench was cut down from 30 periods at a 1 ns step to save CI time, each
-change run on the extracted netlists of one CI build. The settling could not be
+The bench was cut down from 30 periods at 1 ns to save CI time, each change run
+on the extracted netlists of the CI build of 10166eb. The settling could not be
 cut. After 9 periods instead of 19 the waveform still drifted by -77 to -79 dB
 against the -80 dB test below, and after 14 periods HD2 still moved by 0.4 dB.
-Five periods in the window give the figures of ten within 0.04 dB. The 1.5 ns
-step moves THD by 0.04 to 0.05 dB, always lower. Against a 0.5 ns step the
-1 ns figure was already 0.04 dB low at ff_cold CODE 0, so the 1.5 ns figure
-lies about 0.09 dB below the converged one there, while a 2 ns step moved THD
-by 0.14 dB. tests/thdbench.test holds the step against its half at ff_cold CODE 0
-on the schematic.
+Five periods in the window give the figures of ten within 0.04 dB. The 1.25 ns
+step moves no THD or HD3 figure by more than 0.011 dB and HD2 by 0.06 dB. A
+1 ns grid with steps of up to 1.5 ns moved THD by 0.05 dB and raised the floor
+of an ideal linear Gm from -108 dB to -95 dB, because linearize then
+interpolates between steps, and 1.5625 ns steps moved THD by 0.08 dB.
+tests/thdbench.test holds the step against its half at ff_cold CODE 0 on the
+schematic and the floor below -100 dB.
 
 The figures are those of the output current, harmonics 2 to 7, as
 "Extending the linear range of the Gm cell to reduce distortion in Gm-C
@@ -286,7 +289,8 @@ each, on the same load. After 2 us it keeps one whole period of the 100 kHz
 difference, 10 us, so both tones and both third-order products (9.9 and
 10.2 MHz) fall on whole bins. im3_db is the worse of the two products against
 its neighbouring tone, each referred to the output current by its frequency
-ratio. The two-tone run takes 572 s on the extracted cell, so sign-off
+ratio. It steps by 1.25 ns as the sine bench does, which moved IM3 by 0.001 dB.
+The two-tone run still takes about 6 minutes on the extracted cell, so sign-off
 runs it at tt and ``make characterise`` at the other four corners.
 
 The tests (tests/thdbench.test, tests/spectrum.test) hold the post-processing
