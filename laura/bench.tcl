@@ -394,6 +394,14 @@ echo "shunt_pd_nA = $&shunt_pd_nA"
 }]
 }
 
+# Settled window of the wake benches after an EN edge at T_EN: it starts 2.1 us
+# after the edge, just past the 2 us limit on t_wake, and the run ends 0.5 us later.
+# Returns the start and the stop time as the decks print them.
+proc laura::bench::settled_window {t_en} {
+    set settled [expr {$t_en + 2.1e-6}]
+    list [value $settled] [format %gu [expr {($settled + 0.5e-6) * 1e6}]]
+}
+
 # Wake bench: the cell sleeps as in the pd bench until EN and the bias block's
 # source rise together at @TEN@ s (1 ns edge). Vid is 10 mV, the load 10 kOhm across the
 # outputs. One run per code, all 16 in one deck; each table holds vod and the
@@ -402,13 +410,12 @@ echo "shunt_pd_nA = $&shunt_pd_nA"
 # line a code and its table. The band of 2 % is 40 to 100 uV of vod, so RELTOL
 # is 1e-4. Gear integration is used because trapezoidal steps of 20 ns rang by
 # +-0.25 % on vod at ff_hot once the cell had settled. Steps of up to 40 ns
-# read the stand-in's t_wake 10 ns early, so the step stays at 20 ns. The
-# settled window runs from 2.1 us after the edge, just past the 2 us limit on
-# t_wake, for 0.5 us.
+# read the stand-in's t_wake 10 ns early, so the step stays at 20 ns.
 proc laura::bench::wake {sizes source {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
     set ten 1e-07
     set edge [value [expr {$ten + 1e-9}]]
     set pwl "pwl(0 0 $ten 0 $edge 1)"
+    lassign [settled_window $ten] settled stop
     set runs {}
     foreach code $codes {
         if {![string is integer -strict $code] || $code < 0 || $code > 15} {
@@ -419,13 +426,14 @@ proc laura::bench::wake {sizes source {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
         for {set bit 0} {$bit < 4} {incr bit} {
             lappend runs "alter vbit$bit dc = [expr {($code >> $bit) & 1}]"
         }
-        lappend runs "tran 10n 2.7u 0 20n" \
+        lappend runs "tran 10n $stop 0 20n" \
             "let vod = v(outp) - v(outn)" \
             "let vcm_out = (v(outp) + v(outn)) / 2" \
             "wrdata $table vod vcm_out" \
             "echo \"$code $table\" >> wake_runs.txt"
     }
-    return [string map [list @SOURCE@ $source @PWL@ $pwl @TEN@ $ten @SUPPLIES@ [switched_supplies $pwl] \
+    return [string map [list @SOURCE@ $source @PWL@ $pwl @TEN@ $ten @SETTLED@ $settled \
+        @SUPPLIES@ [switched_supplies $pwl] \
         @REFERENCE@ [reference $sizes $pwl] @RUNS@ [join $runs \n]] {gm_cell wake bench
 * written by laura/bench.tcl from @SOURCE@
 .param vdd=1.8
@@ -449,7 +457,7 @@ xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
 option reltol=1e-4 method=gear
 set wr_singlescale
 set wr_vecnames
-echo "wake t_en=@TEN@ settled=2.2e-06 vid=0.01 rload=10000" > wake_runs.txt
+echo "wake t_en=@TEN@ settled=@SETTLED@ vid=0.01 rload=10000" > wake_runs.txt
 @RUNS@
 .endc
 .end
@@ -468,12 +476,14 @@ proc laura::bench::rewake {sizes source {code 0}} {
     }
     set sleep 1.025e-06
     set wake 2.1025e-05
+    lassign [settled_window $wake] settled stop
     set falls "pwl(0 1 $sleep 1 [value [expr {$sleep + 1e-9}]] 0 $wake 0 [value [expr {$wake + 1e-9}]] 1)"
     set bits {}
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend bits "alter vbit$bit dc = [expr {($code >> $bit) & 1}]"
     }
     return [string map [list @SOURCE@ $source @SUPPLIES@ [switched_supplies $falls] \
+        @SETTLED@ $settled @STOP@ $stop \
         @REFERENCE@ [reference $sizes $falls] @BITS@ [join $bits \n] @CODE@ $code \
         @TABLE@ [format wake_%02d.txt $code] @SLEEP@ $sleep \
         @SLEEP_EDGE@ [value [expr {$sleep + 1e-9}]] @WAKE@ $wake \
@@ -505,9 +515,9 @@ xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
 option reltol=1e-4 method=gear
 set wr_singlescale
 set wr_vecnames
-echo "wake t_en=@WAKE@ settled=2.3125e-05 vid=0.01 rload=10000" > wake_runs.txt
+echo "wake t_en=@WAKE@ settled=@SETTLED@ vid=0.01 rload=10000" > wake_runs.txt
 @BITS@
-tran 10n 23.625u 0 20n
+tran 10n @STOP@ 0 20n
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata @TABLE@ vod vcm_out

@@ -378,28 +378,15 @@ test span-sample-widest {the widest mismatch sample reads the same from a +-0.6 
 
 test spacing-sample-widest {4 mV points hold the figures of the widest mismatch sample} -body {
     set table [read_table [file join $cases dc_sample3_0p6.txt]]
-    set coarse {}
-    dict for {name values} $table {
-        set kept {}
-        for {set i 0} {$i < [llength $values]} {incr i 2} {
-            lappend kept [lindex $values $i]
-        }
-        dict set coarse $name $kept
-    }
-    set path [makeFile {} sample3_4mv.txt]
-    set channel [open $path w]
-    puts $channel [join [dict keys $coarse] " "]
-    set count [llength [dict get $coarse vid]]
-    for {set i 0} {$i < $count} {incr i} {
-        puts $channel [join [lmap name [dict keys $coarse] {lindex [dict get $coarse $name] $i}] " "]
-    }
-    close $channel
-    set four [figures $path]
-    list $count \
-        [expr {abs([dict get $four range_vpp] / [dict get $sample range_vpp] - 1.0) < 0.003}] \
-        [expr {abs([dict get $four gm_center_uS] / [dict get $sample gm_center_uS] - 1.0) < 0.003}] \
-        [expr {abs([dict get $four offset_mV] - [dict get $sample offset_mV]) < 0.05}] \
-        [expr {abs([dict get $four tail_dI_pct] / [dict get $sample tail_dI_pct] - 1.0) < 0.01}]
+    set coarse [dict map {name values} $table {lmap {kept skipped} $values {set kept}}]
+    set vid [dict get $coarse vid]
+    set iout [dict get $coarse iout]
+    set tails [lmap name $laura::measure::tail_columns {dict get $coarse $name}]
+    list [llength $vid] \
+        [expr {abs([range_vpp $vid $iout] / [dict get $sample range_vpp] - 1.0) < 0.003}] \
+        [expr {abs([gm_center $vid $iout] * 1e6 / [dict get $sample gm_center_uS] - 1.0) < 0.003}] \
+        [expr {abs([offset $vid $iout] * 1e3 - [dict get $sample offset_mV]) < 0.05}] \
+        [expr {abs([tail_dI_pct $vid $tails] / [dict get $sample tail_dI_pct] - 1.0) < 0.01}]
 } -result {301 1 1 1 1}
 
 # tail current movement

@@ -238,12 +238,14 @@ test wake-window-code0 {the shorter window reads the slowest wake as the 3 to 5 
         [expr {abs([dict get $short vod_final] / [dict get $long vod_final] - 1.0) < 1e-4}]
 } -result {0.6089 1 1}
 
-test wake-window-limit {the bench's window starts after a wake at the 2 us limit and lasts 0.5 us} -body {
-    set text [laura::bench::wake [laura::sizes::read [file join $root designs gm_cell.sizes]] test {0}]
-    regexp {t_en=(\S+) settled=(\S+)} $text -> t_en settled
-    regexp {tran 10n (\S+)u 0 20n} $text -> stop
-    list [expr {$settled - $t_en > 2e-6}] [format %.3g [expr {$stop * 1e-6 - $settled}]]
-} -result {1 5e-07}
+test wake-window-limit {both benches' windows start after a wake at the 2 us limit and last 0.5 us} -body {
+    set sizes [laura::sizes::read [file join $root designs gm_cell.sizes]]
+    lmap text [list [laura::bench::wake $sizes test {0}] [laura::bench::rewake $sizes test]] {
+        regexp {t_en=(\S+) settled=(\S+)} $text -> t_en settled
+        regexp {tran 10n (\S+)u 0 20n} $text -> stop
+        list [expr {$settled - $t_en > 2e-6}] [format %.3g [expr {$stop * 1e-6 - $settled}]]
+    }
+} -result {{1 5e-07} {1 5e-07}}
 
 # simulations at tt
 set sizes [laura::sizes::read [file join $root designs gm_cell.sizes]]
