@@ -53,10 +53,10 @@ viref iref_src iref 0
 
 proc laura::bench::dc {sizes source} {
     set replicas [tail_replicas $sizes]
-    return [string map [list @SOURCE@ $source @REPLICAS@ $replicas \
+    return [string map [list @SOURCE@ $source @RESET@ [dict get $sizes reset_code] @REPLICAS@ $replicas \
         @SUPPLIES@ [supplies] @REFERENCE@ [reference $sizes]] {gm_cell dc bench
 * written by laura/bench.tcl from @SOURCE@
-.param vdd=1.8 code=8
+.param vdd=1.8 code=@RESET@
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
@@ -211,13 +211,13 @@ wrdata thd_@RUN@.txt @NAME@ vc
 echo "@RUN@ @FSIG@" @WRITE@ thd_runs.txt}
     set first [string map {@RUN@ 0p5 @WRITE@ >} $run]
     set second [join [lmap line [split [string map {@RUN@ 0p8 @WRITE@ >>} $run] \n] {string cat "  " $line}] \n]
-    return [string map [list @SOURCE@ $source @SUPPLIES@ [supplies] @OUTPUT@ $output \
+    return [string map [list @SOURCE@ $source @RESET@ [dict get $sizes reset_code] @SUPPLIES@ [supplies] @OUTPUT@ $output \
         @PROBES@ $probes @COLUMN@ $column @NAME@ $name \
         @REFERENCE@ [reference $sizes] @FSIG@ [value $fsig] \
         @STEP@ $step @SAVE@ $save @STOP@ $stop @FIRST@ $points @LAST@ [expr {6 * $points}] \
         @HALF@ $half @EDGE@ $edge] [string map [list @RUN_0P5@ $first @RUN_0P8@ $second] {gm_cell thd bench
 * written by laura/bench.tcl from @SOURCE@
-.param vdd=1.8 code=8 hd3_0p8=1
+.param vdd=1.8 code=@RESET@ hd3_0p8=1
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 .csparam hd3_0p8={hd3_0p8}
@@ -265,7 +265,7 @@ proc laura::bench::im3 {sizes source {f1 10e6} {f2 10.1e6} {points 80}} {
     set save [value [expr {2e-6 - 1.0 / $f1}]]
     set stop [value [expr {2e-6 + 1.0 / $beat}]]
     set last [expr {$points + round($points * $f1 / $beat)}]
-    return [string map [list @SOURCE@ $source @SUPPLIES@ [supplies] \
+    return [string map [list @SOURCE@ $source @RESET@ [dict get $sizes reset_code] @SUPPLIES@ [supplies] \
         @REFERENCE@ [reference $sizes] @F1@ [value $f1] \
         @F2@ [value $f2] @STEP@ $step @SAVE@ $save @STOP@ $stop \
         @FIRST@ $points @LAST@ $last \
@@ -274,7 +274,7 @@ proc laura::bench::im3 {sizes source {f1 10e6} {f2 10.1e6} {points 80}} {
         @HALF2@ [value [expr {0.5 / $f2}]] \
         @EDGE2@ [value [expr {0.5 / $f2 + 1e-12}]]] {gm_cell im3 bench
 * written by laura/bench.tcl from @SOURCE@
-.param vdd=1.8 code=8
+.param vdd=1.8 code=@RESET@
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
@@ -330,9 +330,9 @@ proc laura::bench::switched_supplies {enable} {
 # The last operating point repeats the first with the simulator's shunts from every
 # node made a thousand times weaker, so the difference is what they add to the figure.
 proc laura::bench::pd {sizes source} {
-    return [string map [list @SOURCE@ $source @REFERENCE@ [reference $sizes 0]] {gm_cell pd bench
+    return [string map [list @SOURCE@ $source @RESET@ [dict get $sizes reset_code] @REFERENCE@ [reference $sizes 0]] {gm_cell pd bench
 * written by laura/bench.tcl from @SOURCE@
-.param vdd=1.8 code=8
+.param vdd=1.8 code=@RESET@
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 

@@ -11,7 +11,7 @@ namespace eval laura::sizes {
         pullup boost boost_charge replica_switch
     }
     variable device_fields {w l nf}
-    variable scalars {iref_uA load_cap_pF}
+    variable scalars {iref_uA load_cap_pF reset_code}
     variable mim_fields {w l}
 }
 
@@ -145,6 +145,11 @@ proc laura::sizes::check {sizes {source sizes} {lines {}}} {
         if {$problem ne {}} {
             error "[where $source $lines $key]: $key = \"$value\" $problem"
         }
+    }
+
+    set code [dict get $sizes reset_code]
+    if {![regexp {^([1-9]|1[0-5])$} $code]} {
+        error "[where $source $lines reset_code]: reset_code = \"$code\" is not a whole code from 1 to 15"
     }
 
     foreach group $groups {
