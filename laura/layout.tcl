@@ -5,12 +5,14 @@ namespace eval laura::layout {
         sky130_fd_pr__nfet_01v8 n
         sky130_fd_pr__nfet_01v8_lvt n
         sky130_fd_pr__pfet_01v8 p
+        sky130_fd_pr__pfet_01v8_lvt p
         sky130_fd_pr__cap_mim_m3_1 cap
     }
     variable gates {
         sky130_fd_pr__nfet_01v8 nfet
         sky130_fd_pr__nfet_01v8_lvt nfetlvt
         sky130_fd_pr__pfet_01v8 pfet
+        sky130_fd_pr__pfet_01v8_lvt pfetlvt
     }
     variable kinds {dnw sub nwell cap}
 
@@ -32,7 +34,7 @@ namespace eval laura::layout {
     variable paint
     variable labels
     variable order {
-        dnwell nwell ndiff pdiff psd nsd poly nfet nfetlvt pfet li m1 m2 m3 m4 mimcap
+        dnwell nwell ndiff pdiff psd nsd poly nfet nfetlvt pfet pfetlvt li m1 m2 m3 m4 mimcap
         ndc pdc psc nsc pc mcon via1 via2 via3 mimcc
     }
 }

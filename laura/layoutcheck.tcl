@@ -128,6 +128,9 @@ proc laura::layout::check {cells cellname} {
         if {[dict get $device w] < 0.42 || [dict get $device l] < 0.15} {
             fail $cellname "device $name: w = [dict get $device w] and l = [dict get $device l] must be at least 0.42 and 0.15"
         }
+        if {$model eq "sky130_fd_pr__pfet_01v8_lvt" && [dict get $device l] < 0.35} {
+            fail $cellname "device $name: an lvt PMOS needs l = 0.35 or more (poly.1b), not [dict get $device l]"
+        }
         # A wider finger would leave its middle more than 15 um from a tap (LU.2, LU.3).
         if {[dict get $device w] > 20} {
             fail $cellname "device $name: a finger of w = [dict get $device w] is over 20 um; use more fingers"
