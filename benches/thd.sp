@@ -35,11 +35,33 @@ viref iref_src iref 0
 * outputs on the cell's own MIM loads, DC held by the bench resistor
 rbench outp outn 500k
 
+* VC forcing and output tie of the dc pair
+gforce xdut.xcore.vc 0 xdut.xcore.vc 0 0
+iforce 0 xdut.xcore.vc 0
+istep 0 xdut.xcore.vc 0
+gtie outp outn outp outn 0
+
 xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* dc pair, Vid = +-20 mV at VC +-5 mV
+op
+let vc_op = v(xdut.xcore.vc)
+alter gforce gain = 1
+alter iforce dc = $&vc_op
+alter gtie gain = 5e-4
+alter vunit dc = 1
+dc vpeak -0.04 0.04 0.08 istep -0.005 0.005 0.01
+let vod = v(outp) - v(outn)
+let vc_forced = v(xdut.xcore.vc)
+wrdata dc_pair.txt vid vod vc_forced
+alter gforce gain = 0
+alter iforce dc = 0
+alter gtie gain = 0
+alter vunit dc = 0
 
 * 0.5 Vpp
 tran 1.25e-09 2.5e-06 1.9e-06 1.25e-09

@@ -563,6 +563,93 @@ apart), and t_wake is 0.542 us, against 0.609 us from the clean sleep state.
 The project row wake_after_sine holds it to 2 us at ss_cold.
 
 
+Tuning
+------
+
+The filter tunes its integrators by CODE. At every corner some code must bring
+the unity-gain frequency fu = Gm / (2 pi C_L) within 2 % of 9.81 MHz, the Gm
+centre of 74 uA/V on 1.2 pF, and fu must rise at every step of the code by at
+most 4 %. The nominal is worked out from spec/gm_cell.spec, so the bench and the
+spec cannot disagree.
+
+The tune bench (benches/tune.sp) drives a differential AC input of 1 V around
+0.9 V into the cell with its own MIM loads and nothing else on the outputs. One
+deck runs an .ac sweep from 2 to 40 MHz at each of the 16 codes and reads fu
+where |V(OUTP) - V(OUTN)| falls through |Vid|. The operating point needs no
+resistor across the outputs, because the cell's own output resistance holds it.
+A 10 MOhm resistor would move fu by 0.006 %. laura/tunepost.tcl gives the
+largest step between neighbouring codes against the lower code (a fall counts
+by its size), whether every step rises, and the distance of the nearest code
+from the nominal. A code without a value stops the post-processing, and no
+figure is printed. The deck takes about 2 s at one corner under sign-off.
+
+At CODE 8 and tt, the dc bench's Gm of 73.24 uA/V on the MIM alone (1.2054 pF
+from the kit's model) would give 9.670 MHz, while the bench reads 9.188 MHz,
+4.99 % lower. The core's own devices add 64 fF at each output,
+and with the whole 1.2696 pF, read from an .ac run with the outputs driven,
+the two agree within 0.07 %. The same capacitance accounts for the 69.5 uA/V
+that the thd bench's fundamental gives against the dc bench's 73.3 uA/V
+(tests/tunebench.test). The tests run ngspice without sign-off's
+``ngbehavior=hsa``, under which the same deck reads fu 0.2 % higher (9.207 MHz).
+
+The figures below are from ``signoff sim signoff/gm_cell.toml tune --schematic``
+at every corner, on the schematic of commit 92798d8. The DAC adds one unit to
+8 fixed ones at each step, so the first steps are the largest, and fu spreads
+from 7.33 MHz (ss_hot) to 11.33 MHz (ff_cold) at CODE 8. ss_hot runs out of
+code, and at ff_cold the nominal falls between two codes 6.7 % apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - fu at CODE 0 (MHz)
+     - 5.229
+     - 4.704
+     - 4.416
+     - 5.936
+     - 5.675
+   * - fu at CODE 8 (MHz)
+     - 9.207
+     - 8.611
+     - 7.332
+     - 11.328
+     - 9.825
+   * - fu at CODE 15 (MHz)
+     - 11.861
+     - 11.245
+     - 8.907
+     - 15.084
+     - 12.578
+   * - fu_reach_pct (at most 2)
+     - 1.96
+     - 0.08
+     - 9.25
+     - 3.09
+     - 0.11
+   * - nearest code
+     - 9
+     - 11
+     - 15
+     - 6
+     - 8
+   * - fu_step_pct (at most 4)
+     - 11.11
+     - 11.96
+     - 10.03
+     - 12.86
+     - 10.73
+   * - fu_monotonic (at least 1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+
 Gm model
 --------
 

@@ -175,18 +175,31 @@ proc laura::bench::value {number} {
 # With load "held" the outputs sit on 0.9 V sources instead, and the table holds
 # the output current iout in place of vod, for studies against frequency where
 # the bench resistor would no longer be small beside the load capacitance.
+#
+# Before the transients, a dc pair measures how Gm depends on VC, which sets the
+# HD3 that the ripple on VC at 2f causes. VC is forced 5 mV above and below its
+# operating point, because the bias loop would pull back a VC that was only
+# nudged. Gm comes from the output at Vid = -20 and +20 mV with the outputs tied
+# by 2 kOhm. The common-mode loop then keeps the outputs where they sit in the
+# transient, and rout, which also moves with VC, carries almost none of the
+# current. On the 500 kOhm bench resistor alone the sensitivity read 10 % low at tt.
+# The forcing elements only add to matrix entries that the cell and the bench
+# resistor have already, and they are exactly 0 outside the pair, so the
+# transients are solved exactly as without them.
 proc laura::bench::thd {sizes source {fsig 10e6} {load mim} {points 80}} {
     switch -- $load {
         mim {
             set output "* outputs on the cell's own MIM loads, DC held by the bench resistor\nrbench outp outn 500k"
             set probes "v(outp) v(outn)"
             set column "vod = v(outp)\[@FIRST@,@LAST@\] - v(outn)\[@FIRST@,@LAST@\]"
+            set pair "v(outp) - v(outn)"
             set name vod
         }
         held {
             set output "* outputs held at 0.9 V, currents read in the sources\nvholdp outp 0 0.9\nvholdn outn 0 0.9"
             set probes "i(vholdp) i(vholdn)"
             set column "iout = i(vholdp)\[@FIRST@,@LAST@\] - i(vholdn)\[@FIRST@,@LAST@\]"
+            set pair "i(vholdp) - i(vholdn)"
             set name iout
         }
         default {
@@ -212,7 +225,7 @@ echo "@RUN@ @FSIG@" @WRITE@ thd_runs.txt}
     set first [string map {@RUN@ 0p5 @WRITE@ >} $run]
     set second [join [lmap line [split [string map {@RUN@ 0p8 @WRITE@ >>} $run] \n] {string cat "  " $line}] \n]
     return [string map [list @SOURCE@ $source @RESET@ [dict get $sizes reset_code] @SUPPLIES@ [supplies] @OUTPUT@ $output \
-        @PROBES@ $probes @COLUMN@ $column @NAME@ $name \
+        @PROBES@ $probes @COLUMN@ $column @NAME@ $name @PAIR@ $pair \
         @REFERENCE@ [reference $sizes] @FSIG@ [value $fsig] \
         @STEP@ $step @SAVE@ $save @STOP@ $stop @FIRST@ $points @LAST@ [expr {6 * $points}] \
         @HALF@ $half @EDGE@ $edge] [string map [list @RUN_0P5@ $first @RUN_0P8@ $second] {gm_cell thd bench
@@ -236,11 +249,33 @@ einn inn vcm vid 0 -0.5
 
 @OUTPUT@
 
+* VC forcing and output tie of the dc pair
+gforce xdut.xcore.vc 0 xdut.xcore.vc 0 0
+iforce 0 xdut.xcore.vc 0
+istep 0 xdut.xcore.vc 0
+gtie outp outn outp outn 0
+
 xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* dc pair, Vid = +-20 mV at VC +-5 mV
+op
+let vc_op = v(xdut.xcore.vc)
+alter gforce gain = 1
+alter iforce dc = $&vc_op
+alter gtie gain = 5e-4
+alter vunit dc = 1
+dc vpeak -0.04 0.04 0.08 istep -0.005 0.005 0.01
+let @NAME@ = @PAIR@
+let vc_forced = v(xdut.xcore.vc)
+wrdata dc_pair.txt vid @NAME@ vc_forced
+alter gforce gain = 0
+alter iforce dc = 0
+alter gtie gain = 0
+alter vunit dc = 0
 
 * 0.5 Vpp
 @RUN_0P5@
@@ -533,10 +568,62 @@ echo "vod_at_wake_V = $&vod_at_wake_V"
 }]
 }
 
+# Tuning bench: the unity-gain frequency fu of the integrator, where |V(OUTP) - V(OUTN)|
+# equals |Vid|, at each code in turn. At 100 points a decade the crossing lies within
+# 0.01 % of that of a 1000-point sweep, against 0.14 % at 20 points. No resistor is
+# placed across the outputs, because the operating point converges on the cell's own
+# output resistance. A 10 MOhm resistor there moved fu by 0.006 % at tt. Each fu is
+# printed and also written to tune_fu.txt for the post-processing. A failed measure
+# leaves its line there without a value.
+proc laura::bench::tune {sizes source {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
+    set runs {}
+    set write >
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+            error "code \"$code\" is not 0 to 15"
+        }
+        set name [format fu_MHz_c%02d $code]
+        set hertz [format fu_c%02d $code]
+        lappend runs "* CODE $code"
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend runs "alter vbit$bit dc = [expr {($code >> $bit) & 1}]"
+        }
+        lappend runs "ac dec 100 2meg 40meg" \
+            "let gain_db = db((v(outp) - v(outn)) / v(vid))" \
+            "meas ac $hertz when gain_db=0" \
+            "let $name = $hertz / 1e6" \
+            "echo \"$name = \$&$name\"" \
+            "echo \"$name = \$&$name\" $write tune_fu.txt"
+        set write >>
+    }
+    return [string map [list @SOURCE@ $source @SUPPLIES@ [switched_supplies 1] \
+        @REFERENCE@ [reference $sizes] @RUNS@ [join $runs \n]] {gm_cell tune bench
+* written by laura/bench.tcl from @SOURCE@
+.param vdd=1.8
+
+@SUPPLIES@
+
+* differential AC input of 1 V around 0.9 V
+vvid vid 0 dc 0 ac 1
+einp inp vcm vid 0 0.5
+einn inn vcm vid 0 -0.5
+
+@REFERENCE@
+
+* outputs on the cell's own MIM loads
+xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
+
+.control
+@RUNS@
+.endc
+.end
+}]
+}
+
 proc laura::bench::write {sizes directory source} {
     file mkdir $directory
     set written {}
-    foreach name {dc thd im3 pd wake rewake} {
+    foreach name {dc thd im3 pd wake rewake tune} {
         set path [file join $directory $name.sp]
         set channel [open $path w]
         puts -nonewline $channel [$name $sizes $source]

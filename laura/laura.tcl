@@ -3,7 +3,7 @@ namespace eval laura {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {sizes spec circuit netlist bench layout layoutcheck placement routing drawing measure spectrum ngspice wake power extract model report} {
+foreach part {sizes spec circuit netlist bench layout layoutcheck placement routing drawing measure spectrum ngspice wake tune power extract model report} {
     set path [file join [file dirname [info script]] $part.tcl]
     if {[file exists $path]} {
         source $path

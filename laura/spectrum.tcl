@@ -62,9 +62,9 @@ proc laura::spectrum::window {times tones highest} {
     return [dict create count $count periods $periods step $step]
 }
 
-# Amplitudes of a rectangular-window DFT of the first count values at each
-# bin, 2|X|/count, and the mean at bin 0
-proc laura::spectrum::amplitudes {values count bins} {
+# Sums of a rectangular-window DFT of the first count values at each bin, as
+# {real imaginary}
+proc laura::spectrum::transform {values count bins} {
     set angle [expr {2.0 * acos(-1.0) / $count}]
     set cosines {}
     set sines {}
@@ -85,6 +85,17 @@ proc laura::spectrum::amplitudes {values count bins} {
             set imaginary [expr {$imaginary - $value * [lindex $sines $index]}]
             set index [expr {($index + $bin) % $count}]
         }
+        lappend result [list $real $imaginary]
+    }
+    return $result
+}
+
+# Amplitudes of a rectangular-window DFT of the first count values at each
+# bin, 2|X|/count, and the mean at bin 0
+proc laura::spectrum::amplitudes {values count bins} {
+    set result {}
+    foreach bin $bins sum [transform $values $count $bins] {
+        lassign $sum real imaginary
         set scale [expr {$bin == 0 ? 1.0 : 2.0}]
         lappend result [expr {$scale * hypot($real, $imaginary) / $count}]
     }
@@ -160,6 +171,45 @@ proc laura::spectrum::thd {times values frequency {current 0}} {
     set result [distortion $harmonics $current]
     settled $values [dict get $window count] $period [lindex $harmonics 0]
     return $result
+}
+
+# Harmonic order of a sine as a phasor {real imaginary} against the fundamental,
+# its phase counted from order times the fundamental's phase, so that the
+# harmonics of two runs driven alike can be subtracted. Unless current is set,
+# the harmonic is weighted by its order as in distortion.
+proc laura::spectrum::harmonic {times values frequency order {current 0}} {
+    variable orders
+    if {![string is integer -strict $order] || $order < 2 || $order > $orders} {
+        error "harmonic \"$order\" is not a whole number from 2 to $orders"
+    }
+    if {[llength $values] != [llength $times]} {
+        error "[llength $times] times but [llength $values] values"
+    }
+    set index 0
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "value $index, \"$value\", is not a finite number"
+        }
+        incr index
+    }
+
+    set window [window $times [list $frequency] [expr {$orders * $frequency}]]
+    set count [dict get $window count]
+    set period [lindex [dict get $window periods] 0]
+    lassign [transform $values $count [list $period [expr {$order * $period}]]] fundamental product
+    lassign $fundamental real imaginary
+    set amplitude [expr {2.0 * hypot($real, $imaginary) / $count}]
+    if {!($amplitude > 0.0)} {
+        error "fundamental amplitude is zero"
+    }
+    settled $values $count $period $amplitude
+
+    set ratio [expr {hypot(2.0 * [lindex $product 0] / $count, 2.0 * [lindex $product 1] / $count) / $amplitude}]
+    if {!$current} {
+        set ratio [expr {$order * $ratio}]
+    }
+    set phase [expr {atan2([lindex $product 1], [lindex $product 0]) - $order * atan2($imaginary, $real)}]
+    list [expr {$ratio * cos($phase)}] [expr {$ratio * sin($phase)}]
 }
 
 # Greatest value of a list as {index value}
@@ -325,6 +375,58 @@ proc laura::spectrum::read_waveforms {path label columns} {
     return $table
 }
 
+# dlnGm/dVC in 1/V from the dc pair table of the thd bench: Vid below and above
+# 0 at the lower forced VC, then the same at the upper one. Gm at each VC is the
+# slope of the output column between its two rows, and any column that scales
+# with Gm will do.
+proc laura::spectrum::vc_sensitivity {path column} {
+    set table [laura::measure::read_table $path "dc pair table"]
+    foreach name [list vid $column vc_forced] {
+        if {![dict exists $table $name]} {
+            error "dc pair table $path: missing column $name"
+        }
+    }
+    set vid [dict get $table vid]
+    set output [dict get $table $column]
+    set vc [dict get $table vc_forced]
+    if {[llength $vid] != 4} {
+        error "dc pair table $path: [llength $vid] rows, the pair has 4"
+    }
+
+    set slopes {}
+    set levels {}
+    set spreads {}
+    foreach {below above} {0 1 2 3} {
+        if {!([lindex $vid $below] < 0.0 && [lindex $vid $above] > 0.0)} {
+            error "dc pair table $path: Vid of rows [expr {$below + 1}] and [expr {$above + 1}]\
+                   is [lindex $vid $below] and [lindex $vid $above] V, not below and above 0"
+        }
+        lappend slopes [expr {([lindex $output $above] - [lindex $output $below])
+                              / ([lindex $vid $above] - [lindex $vid $below])}]
+        lappend levels [expr {([lindex $vc $below] + [lindex $vc $above]) / 2.0}]
+        lappend spreads [expr {abs([lindex $vc $above] - [lindex $vc $below])}]
+    }
+    lassign $slopes lower upper
+    lassign $levels vc_lower vc_upper
+    set step [expr {$vc_upper - $vc_lower}]
+    if {!($step > 0.0)} {
+        error [format "dc pair table %s: VC goes from %.6g to %.6g V, it must rise" $path $vc_lower $vc_upper]
+    }
+    foreach spread $spreads {
+        if {$spread > 0.01 * $step} {
+            error [format "dc pair table %s: VC moves by %.3g V with Vid, more than 1 %% of its\
+                           %.3g V step, so it was not forced" $path $spread $step]
+        }
+    }
+    if {!($lower * $upper > 0.0)} {
+        error [format "dc pair table %s: Gm is %.6g at the lower VC and %.6g at the upper,\
+                       not of one sign" $path $lower $upper]
+    }
+    expr {log($upper / $lower) / $step}
+}
+
+# The HD3 that the ripple on VC causes, half the ripple at 2f times dlnGm/dVC,
+# is printed beside the ripple of each run.
 proc laura::spectrum::thd_figures {directory} {
     variable orders
     set list [file join $directory thd_runs.txt]
@@ -352,7 +454,17 @@ proc laura::spectrum::thd_figures {directory} {
             error "$list line $lineno: $message"
         }
     }
-    return $figures
+
+    set sensitivity [vc_sensitivity [file join $directory dc_pair.txt] vod]
+    set result [dict create]
+    dict for {name value} $figures {
+        dict set result $name $value
+        if {[regexp {^vc_2f_(.+)_mV$} $name -> run]} {
+            dict set result hd3_vc_${run}_db [db [expr {0.5e-3 * $value * $sensitivity}]]
+        }
+    }
+    dict set result dlngm_dvc_per_V $sensitivity
+    return $result
 }
 
 proc laura::spectrum::im3_figures {directory} {

@@ -471,6 +471,18 @@ test file-14 {run named twice} -body {
 # wrdata prints them, and run 0p5 names its scale window, as setscale does.
 set thd_run [makeDirectory spectrum_thd]
 write_text [file join $thd_run thd_runs.txt] "0p5 1E+07\n0p8 1E+07\n"
+
+# The dc pair of the thd bench: Gm of 70 uA/V at VC = 1.235 V rising as exp(3 VC), so
+# the sensitivity reads 3 per volt
+proc pair_table {path} {
+    set lines [list "v-sweep vid vod vc_forced"]
+    foreach vc {1.23 1.23 1.24 1.24} vid {-0.02 0.02 -0.02 0.02} {
+        set gm [expr {70e-6 * exp(3.0 * ($vc - 1.235))}]
+        lappend lines [join [list [expr {2 * $vid}] $vid [format %.9e [expr {1e-4 + 2e3 * $gm * $vid}]] $vc]]
+    }
+    write_text $path [join $lines \n]\n
+}
+pair_table [file join $thd_run dc_pair.txt]
 set terms [list {25e-6 1e7 0.0} {25e-9 2e7 0.5} [list [expr {25e-6 * 10 ** (-52 / 20.0)}] 3e7 -0.2]]
 write_table [file join $thd_run thd_0p5.txt] {window vod vc} [list $times \
     [waveform $times [integrate $terms 1e-12]] [waveform $times {{5e-4 1e7 0.0} {2e-3 2e7 1.0}} 0.9]]
@@ -485,7 +497,7 @@ test thdpost-1 {figures of two runs} -body {
         thd_0p5_db [expr {10.0 * log10(1e-6 + 10 ** -5.2)}] \
         thd_0p5_v_db [expr {10.0 * log10(1e-6 / 4 + 10 ** -5.2 / 9)}] \
         hd2_0p5_db -60.0 hd3_0p5_db -52.0 hd3_0p5_v_db [expr {-52.0 - 20.0 * log10(3.0)}] \
-        vc_2f_0p5_mV 2.0 \
+        vc_2f_0p5_mV 2.0 hd3_vc_0p5_db [expr {20.0 * log10(0.5 * 2e-3 * 3.0)}] dlngm_dvc_per_V 3.0 \
         thd_0p8_db -69.5 thd_0p8_v_db [expr {-69.5 - 20.0 * log10(3.0)}] \
         hd2_0p8_db 0 hd3_0p8_db -69.5 hd3_0p8_v_db [expr {-69.5 - 20.0 * log10(3.0)}]]
     list $status [dict keys $figures] [lmap {name value} $expected {
@@ -495,11 +507,12 @@ test thdpost-1 {figures of two runs} -body {
             near [dict get $figures $name] $value 1e-4
         }
     }]
-} -result {0 {thd_0p5_db thd_0p5_v_db hd2_0p5_db hd3_0p5_db hd3_0p5_v_db vc_2f_0p5_mV thd_0p8_db thd_0p8_v_db hd2_0p8_db hd3_0p8_db hd3_0p8_v_db} {1 1 1 1 1 1 1 1 1 1 1}}
+} -result {0 {thd_0p5_db thd_0p5_v_db hd2_0p5_db hd3_0p5_db hd3_0p5_v_db vc_2f_0p5_mV hd3_vc_0p5_db thd_0p8_db thd_0p8_v_db hd2_0p8_db hd3_0p8_db hd3_0p8_v_db dlngm_dvc_per_V} {1 1 1 1 1 1 1 1 1 1 1 1 1}}
 
 # cubic with current HD3 of -49.9 and -50.1 dB against a limit of -50 dB
 set border_run [makeDirectory spectrum_border]
 write_text [file join $border_run thd_runs.txt] "past 1E+07\ninside 1E+07\n"
+pair_table [file join $border_run dc_pair.txt]
 foreach {name hd3} {past -49.9 inside -50.1} {
     set terms [cubic_terms $a1 [cubic_a3 $a1 0.25 $hd3] 0.25 $f]
     write_table [file join $border_run thd_$name.txt] {time vod} \

@@ -56,6 +56,176 @@ test thd-window-deck {the deck saves from 19 periods and keeps 5 at 1.25 ns step
         [regexp -all -line {^ *let window = time\[80,480\]$} $text]
 } -result {2 2}
 
+# dc pair and phasor post-processing
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Rows of the dc pair with Gm = 70 uA/V exp(3 (VC - 1.235 V)) into 2 kOhm and a
+# 0.1 mV offset, with fields replaced as {row column text ...}
+proc pair_table {path {replace {}}} {
+    set lines [list "v-sweep vid vod vc_forced"]
+    set row 0
+    foreach vc {1.23 1.23 1.24 1.24} vid {-0.02 0.02 -0.02 0.02} {
+        set gm [expr {70e-6 * exp(3.0 * ($vc - 1.235))}]
+        set fields [list [expr {2 * $vid}] $vid [format %.9e [expr {1e-4 + 2e3 * $gm * $vid}]] $vc]
+        foreach {where column text} $replace {
+            if {$where == $row} {
+                lset fields $column $text
+            }
+        }
+        lappend lines [join $fields]
+        incr row
+    }
+    write_text $path [join $lines \n]\n
+}
+
+proc pair_case {name {replace {}}} {
+    set path [file join [makeDirectory pair_$name] dc_pair.txt]
+    pair_table $path $replace
+    laura::spectrum::vc_sensitivity $path vod
+}
+
+test thd-pair-sensitivity {the pair gives dlnGm/dVC of an exponential Gm and drops the offset} -body {
+    near [pair_case exact] 3.0 1e-6
+} -result ok
+
+test thd-pair-missing {a missing pair table is refused} -body {
+    laura::spectrum::vc_sensitivity [file join [makeDirectory pair_missing] dc_pair.txt] vod
+} -returnCodes error -match glob -result {dc pair table */dc_pair.txt: file not found}
+
+test thd-pair-nan {nan in the pair is refused} -body {
+    pair_case nan {2 2 nan}
+} -returnCodes error -match glob -result {dc pair table *: line 4, column vod: "nan" is not a number}
+
+test thd-pair-garbled {a garbled number in the pair is refused} -body {
+    pair_case garbled {3 3 1.24O}
+} -returnCodes error -match glob -result {dc pair table *: line 5, column vc_forced: "1.24O" is not a number}
+
+test thd-pair-short-row {a row without its last value is refused} -body {
+    pair_case short_row {1 3 {}}
+} -returnCodes error -match glob -result {dc pair table *: line 3 has 3 fields, header has 4}
+
+test thd-pair-rows {three rows are refused} -body {
+    set path [file join [makeDirectory pair_rows] dc_pair.txt]
+    pair_table $path
+    set channel [open $path]
+    set lines [lrange [split [string trim [read $channel]] \n] 0 3]
+    close $channel
+    write_text $path [join $lines \n]\n
+    laura::spectrum::vc_sensitivity $path vod
+} -returnCodes error -match glob -result {dc pair table *: 3 rows, the pair has 4}
+
+test thd-pair-column {a pair without the output column asked for is refused} -body {
+    set path [file join [makeDirectory pair_column] dc_pair.txt]
+    pair_table $path
+    laura::spectrum::vc_sensitivity $path iout
+} -returnCodes error -match glob -result {dc pair table *: missing column iout}
+
+test thd-pair-unforced {VC that moves with Vid is refused} -body {
+    pair_case unforced {1 3 1.2302}
+} -returnCodes error -match glob -result {dc pair table *: VC moves by 0.0002 V with Vid, more than 1 % of its 0.0099 V step, so it was not forced}
+
+test thd-pair-vid {a pair that does not straddle Vid = 0 is refused} -body {
+    pair_case vid {0 1 0.001}
+} -returnCodes error -match glob -result {dc pair table *: Vid of rows 1 and 2 is 0.001 and 0.02 V, not below and above 0}
+
+test thd-pair-falling {VC that falls from the first pair to the second is refused} -body {
+    pair_case falling {0 3 1.25 1 3 1.25}
+} -returnCodes error -match glob -result {dc pair table *: VC goes from 1.25 to 1.24 V, it must rise}
+
+# thdpost on a synthetic run: vod with a 2 mV ripple on vc at 2f
+proc run_post {directory} {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $directory
+    set status [catch {exec [info nameofexecutable] [file join $::root laura thdpost.tcl] 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output "" output
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    list $status $output
+}
+
+proc ripple_run {name} {
+    set directory [makeDirectory post_$name]
+    set pi [expr {acos(-1.0)}]
+    set lines [list "window vod vc"]
+    for {set n 0} {$n <= 1000} {incr n} {
+        set t [expr {2e-6 + $n * 1e-9}]
+        set phase [expr {2.0 * $pi * 10e6 * $t}]
+        lappend lines [format "%.9e %.9e %.9e" $t [expr {0.1 * sin($phase) + 1e-4 * sin(3.0 * $phase)}] \
+            [expr {1.2 + 2e-3 * sin(2.0 * $phase)}]]
+    }
+    write_text [file join $directory thd_0p5.txt] [join $lines \n]\n
+    write_text [file join $directory thd_runs.txt] "0p5 10000000\n"
+    return $directory
+}
+
+test thd-post-ripple {thdpost prints the ripple's HD3 beside the ripple, and the sensitivity} -body {
+    set directory [ripple_run good]
+    pair_table [file join $directory dc_pair.txt]
+    lassign [run_post $directory] status output
+    set figures [dict create]
+    foreach line [split $output \n] {
+        regexp {^(\S+) = (\S+)$} $line -> name value
+        dict set figures $name $value
+    }
+    list $status [lrange [dict keys $figures] 5 end] [near [dict get $figures hd3_vc_0p5_db] \
+        [expr {20.0 * log10(0.5 * 2e-3 * 3.0)}] 1e-3] [near [dict get $figures dlngm_dvc_per_V] 3.0 1e-4]
+} -result {0 {vc_2f_0p5_mV hd3_vc_0p5_db dlngm_dvc_per_V} ok ok}
+
+test thd-post-no-pair {thdpost without the pair table prints no figure} -body {
+    run_post [ripple_run no_pair]
+} -match glob -result {1 {thdpost: dc pair table */dc_pair.txt: file not found}}
+
+test thd-post-nan-pair {thdpost with nan in the pair prints no figure} -body {
+    set directory [ripple_run nan_pair]
+    pair_table [file join $directory dc_pair.txt] {0 1 nan}
+    run_post $directory
+} -match glob -result {1 {thdpost: dc pair table */dc_pair.txt: line 2, column vid: "nan" is not a number}}
+
+# Third harmonic of 0.1 sin(wt + 0.3) + 2e-4 sin(3wt - 0.5) against the fundamental:
+# 2e-3 at -0.5 - 3 (0.3) + pi, the same for the wave delayed by 30 ns
+set harmonic_times {}
+for {set n 0} {$n <= 1000} {incr n} {
+    lappend harmonic_times [expr {2e-6 + $n * 1e-9}]
+}
+proc two_harmonics {delay} {
+    set pi [expr {acos(-1.0)}]
+    lmap t $::harmonic_times {
+        set phase [expr {2.0 * $pi * 10e6 * ($t - $delay)}]
+        expr {0.1 * sin($phase + 0.3) + 2e-4 * sin(3.0 * $phase - 0.5)}
+    }
+}
+
+test thd-harmonic-phasor {the third harmonic as a phasor against the fundamental} -body {
+    set angle [expr {-0.5 - 0.9 + acos(-1.0)}]
+    set result {}
+    foreach delay {0 30e-9} {
+        lassign [laura::spectrum::harmonic $harmonic_times [two_harmonics $delay] 10e6 3 1] real imaginary
+        lappend result [near $real [expr {2e-3 * cos($angle)}] 1e-9] [near $imaginary [expr {2e-3 * sin($angle)}] 1e-9]
+    }
+    lassign [laura::spectrum::harmonic $harmonic_times [two_harmonics 0] 10e6 3] real imaginary
+    lappend result [near [expr {hypot($real, $imaginary)}] 6e-3 1e-9]
+} -result {ok ok ok ok ok}
+
+test thd-harmonic-nan {nan among the values is refused} -body {
+    laura::spectrum::harmonic $harmonic_times [lreplace [two_harmonics 0] 7 7 nan] 10e6 3
+} -returnCodes error -result {value 7, "nan", is not a finite number}
+
+test thd-harmonic-garbled {a non-numeric value is refused} -body {
+    laura::spectrum::harmonic $harmonic_times [lreplace [two_harmonics 0] 7 7 0.1O] 10e6 3
+} -returnCodes error -result {value 7, "0.1O", is not a finite number}
+
+test thd-harmonic-short {a value missing at the end is refused} -body {
+    laura::spectrum::harmonic $harmonic_times [lrange [two_harmonics 0] 0 end-1] 10e6 3
+} -returnCodes error -result {1001 times but 1000 values}
+
+test thd-harmonic-order {harmonic 8 is refused} -body {
+    laura::spectrum::harmonic $harmonic_times [two_harmonics 0] 10e6 8
+} -returnCodes error -result {harmonic "8" is not a whole number from 2 to 7}
+
 # stand-ins through the sign-off decks
 set thd_deck [laura::bench::thd $sizes test]
 set linear [laura::spectrum::thd_figures \
@@ -152,5 +322,60 @@ test thd-step-halved {halving the time step at ff_cold CODE 0 moves THD and HD3 
 test thd-codes-skip {with hd3_0p8 = 0 the deck runs 0.5 Vpp alone} -body {
     lsort [lsearch -all -inline [dict keys $full] *0p8*]
 } -result {}
+
+test thd-pair-standin {the linear stand-in's Gm does not depend on VC} -body {
+    expr {abs([dict get $linear dlngm_dvc_per_V]) < 1e-6 ? "ok" : [dict get $linear dlngm_dvc_per_V]}
+} -result ok
+
+# The pair must leave the transients of the schematic at tt exactly as they
+# were: the deck with its pair taken out writes the same table.
+set bare_deck $thd_deck
+set removed 0
+foreach title {{VC forcing and output tie of the dc pair} {dc pair, Vid = \+-20 mV at VC \+-5 mV}} {
+    incr removed [regsub "\n\\* $title\n(\[^\n\]+\n)*\n" $bare_deck "\n" bare_deck]
+}
+if {$removed != 2} {
+    error "the thd deck has $removed of the 2 dc pair blocks that the bare deck takes out"
+}
+set as_is_run [simulate ripple_as_is $thd_deck $schematic {hd3_0p8 0}]
+set bare_run [simulate ripple_bare $bare_deck $schematic {hd3_0p8 0}]
+
+proc file_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test thd-pair-transients {the transients with the dc pair match those without it byte for byte} -body {
+    expr {[file_text [file join $as_is_run thd_0p5.txt]] eq [file_text [file join $bare_run thd_0p5.txt]]}
+} -result 1
+
+# The same run with VC held at its operating point by a 1 mOhm source. The
+# difference of the two HD3 phasors is the part that the ripple makes.
+set held_deck [string map [list "\nxdut inp inn" "\nrhold xdut.xcore.vc vc_hold 1e12\nvhold vc_hold 0 0\n\nxdut inp inn" \
+    "\n* 0.5 Vpp\ntran" "\nop\nlet vc_hold = v(xdut.xcore.vc)\nalter vhold dc = \$&vc_hold\nalter rhold = 1e-3\n\n* 0.5 Vpp\ntran"] $thd_deck]
+if {[string first "\nrhold " $held_deck] < 0 || [string first "\nalter rhold" $held_deck] < 0} {
+    error "the VC hold found no place in the thd deck"
+}
+set held_run [simulate ripple_held $held_deck $schematic {hd3_0p8 0}]
+set as_is [laura::spectrum::thd_figures $as_is_run]
+set held [laura::spectrum::thd_figures $held_run]
+
+proc third {directory} {
+    set table [laura::measure::read_table [file join $directory thd_0p5.txt] "thd table"]
+    laura::spectrum::harmonic [dict get $table [lindex [dict keys $table] 0]] [dict get $table vod] 10e6 3
+}
+
+test thd-vc-held {the 1 mOhm source leaves under 1 uV of ripple on VC} -body {
+    expr {[dict get $held vc_2f_0p5_mV] < 1e-3 ? "ok" : [dict get $held vc_2f_0p5_mV]}
+} -result ok
+
+test thd-vc-ripple {the ripple's HD3 from the dc pair lies within 3 dB of the run with VC held} -body {
+    lassign [third $as_is_run] real imaginary
+    lassign [third $held_run] held_real held_imaginary
+    set simulated [laura::spectrum::db [expr {hypot($real - $held_real, $imaginary - $held_imaginary)}]]
+    near $simulated [dict get $as_is hd3_vc_0p5_db] 3.0
+} -result ok
 
 cleanupTests

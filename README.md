@@ -23,7 +23,7 @@ The cell is changed by editing designs/gm_cell.sizes, a dict of device groups (w
 
 The project needs the machine's `signoff` command, which judges DRC, LVS, RC extraction and every row of the specification on the extracted cells. `make` runs `signoff run signoff/gm_cell.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with the measured figure in the reason, and the cell is not yet released. Such a run exits 0, so read the last line, not the exit status.
 
-signoff/gm_cell.toml includes signoff/gm_cell.limits.toml, an exact copy of the locked limits, and adds the two cells, the benches and the project's own rows. The dc bench measures Gm, the range, the supply current and the output common mode. The thd bench drives a 10 MHz sine into the cell's own MIM loads and gives THD and HD3 of the output current at 0.5 and 0.8 Vpp, and the im3 bench gives the third-order products of two tones at 10 and 10.1 MHz. The pd bench measures the sleep current, the wake bench times the wake-up from sleep at all 16 codes, and the rewake bench wakes the cell after a sleep entered during a 0.8 Vpp sine. The dc bench also runs 40 fixed-seed mismatch samples at tt for Gm, the range, the offset and the output common mode. The benches are described in doc/gm_cell.rst. The lock check compares that copy with ../shared/lock, so it needs the shared folder beside the clone. Without it the check is N/A.
+signoff/gm_cell.toml includes signoff/gm_cell.limits.toml, an exact copy of the locked limits, and adds the two cells, the benches and the project's own rows. The dc bench measures Gm, the range, the supply current and the output common mode. The thd bench drives a 10 MHz sine into the cell's own MIM loads and gives THD and HD3 of the output current at 0.5 and 0.8 Vpp, and the im3 bench gives the third-order products of two tones at 10 and 10.1 MHz. The pd bench measures the sleep current, the wake bench times the wake-up from sleep at all 16 codes, the rewake bench wakes the cell after a sleep entered during a 0.8 Vpp sine, and the tune bench reads the integrator's unity-gain frequency at all 16 codes. The dc bench also runs 40 fixed-seed mismatch samples at tt for Gm, the range, the offset and the output common mode. The benches are described in doc/gm_cell.rst. The lock check compares that copy with ../shared/lock, so it needs the shared folder beside the clone. Without it the check is N/A.
 
 Every figure of a run lands in build/signoff/gm_cell/spec/values.csv, and the table of rows against limits in build/signoff/gm_cell/spec/table.md. One bench can be rerun on its own, for example at one corner and two codes:
 
@@ -59,7 +59,7 @@ spec/gm_cell.spec holds the specification that LAURA sizes for: the rows of the 
 
 | path | contents |
 |---|---|
-| laura/ | the Tcl package: sizes, spec (the specification reader), circuit, netlist, bench, layout, measure (dc figures), spectrum (THD and IM3), wake (wake-up time), power (the sleep current's shunt floor), extract (device fits), model (the Gm model), report (predicted against simulated Gm), ngspice |
+| laura/ | the Tcl package: sizes, spec (the specification reader), circuit, netlist, bench, layout, measure (dc figures), spectrum (THD and IM3), wake (wake-up time), tune (unity-gain frequency against the code), power (the sleep current's shunt floor), extract (device fits), model (the Gm model), report (predicted against simulated Gm), ngspice |
 | bin/laura | `laura netlist`, `laura benches`, `laura layout`, each with an optional sizes file (netlist and benches write to cells/ and benches/ unless `-o DIR` names another folder), `laura gds`, which runs the layout scripts through Magic, `laura check SPEC`, which reads a specification and prints it back, and `laura report`, which compares the Gm model with the schematic |
 | spec/ | the specification of gm_cell as a Tcl dict (gm_cell.spec) |
 | designs/ | size dicts; gm_cell.sizes is the one that is built |
