@@ -8,7 +8,7 @@ LAURA's model puts each input device on the square law, g_m = sqrt(2 I K), with 
 Runs
 ----
 
-Commit d7c7b9e, schematic netlists cells/gm_core.spice and cells/gm_cell.spice, 36 ngspice runs in build/prediction: one dc run with and one without the shift (the shifted-well inputs moved to VB_REF) at each corner and at codes 0, 8 and 15, one fit run a corner, and one .ac run at tt and CODE 8.
+Commit ef4c375 with uncommitted changes, schematic netlists cells/gm_core.spice and cells/gm_cell.spice, 36 ngspice runs in build/prediction: one dc run with and one without the shift (the shifted-well inputs moved to VB_REF) at each corner and at codes 0, 8 and 15, one fit run a corner, and one .ac run at tt and CODE 8.
 
 Gm and range
 ------------
@@ -18,21 +18,21 @@ The device gm error is the worst of the six input devices. The curve gap is the 
 =======  ====  =================  ==================  ================  =============  ===========  =================  ===============  =======================  =====================
 corner   code  device gm error %  Gm(0) ngspice uA/V  Gm(0) model uA/V  Gm(0) error %  curve gap %  range ngspice Vpp  range model Vpp  range no shift, ngspice  range no shift, model
 =======  ====  =================  ==================  ================  =============  ===========  =================  ===============  =======================  =====================
-tt       0     +3.2 (M2A)         41.46               40.81             -1.6           -10.8        0.211              0.533            0.193                    0.532                
-tt       8     +2.8 (M2A)         73.24               72.05             -1.6           -3.9         0.785              0.702            0.769                    0.701                
-tt       15    +2.0 (M2A)         94.45               93.82             -0.7           -1.9         0.981              0.812            0.998                    0.815                
-ss_cold  0     +2.6 (M1C)         41.61               40.45             -2.8           -14.6        0.200              0.459            0.186                    0.458                
-ss_cold  8     +2.0 (M2A)         76.56               74.31             -2.9           -5.8         0.753              0.591            0.718                    0.590                
-ss_cold  15    +1.1 (M2A)         100.23              97.35             -2.9           -5.0         0.958              0.679            0.935                    0.681                
-ss_hot   0     +3.6 (M2A)         39.30               38.89             -1.0           -7.8         0.805              0.591            0.779                    0.589                
-ss_hot   8     +4.2 (M2A)         65.40               64.25             -1.8           -3.1         0.822              0.793            0.811                    0.798                
-ss_hot   15    +4.6 (M2A)         79.57               78.64             -1.2           -2.1         1.187              0.907            1.209                    0.945                
-ff_cold  0     +1.9 (M2A)         41.56               40.54             -2.4           -18.1        0.140              0.458            0.139                    0.458                
-ff_cold  8     +1.8 (M2A)         79.65               77.80             -2.3           -6.3         0.804              0.588            0.769                    0.588                
-ff_cold  15    +1.0 (M2A)         106.26              103.72            -2.4           -4.5         0.892              0.678            0.872                    0.679                
-ff_hot   0     +2.7 (M2A)         39.95               39.76             -0.5           -9.8         0.208              0.591            0.191                    0.590                
-ff_hot   8     +2.8 (M2A)         69.38               68.79             -0.9           -3.0         0.848              0.792            0.835                    0.791                
-ff_hot   15    +2.4 (M2A)         88.91               90.20             +1.4           +1.5         0.983              0.926            0.998                    0.930                
+tt       0     +2.5 (M2A)         61.56               60.45             -1.8           -5.4         0.813              0.686            0.796                    0.685                
+tt       8     +2.6 (M2A)         79.79               78.86             -1.2           -2.4         0.779              0.763            0.770                    0.760                
+tt       15    +1.7 (M2A)         95.44               94.89             -0.6           -1.0         0.783              0.815            0.781                    0.811                
+ss_cold  0     +1.1 (M2A)         65.22               63.60             -2.5           -5.3         0.692              0.579            0.669                    0.576                
+ss_cold  8     +1.9 (M2A)         83.07               81.23             -2.2           -3.4         0.701              0.645            0.688                    0.643                
+ss_cold  15    +1.5 (M2A)         98.45               96.39             -2.1           -2.7         0.757              0.693            0.764                    0.690                
+ss_hot   0     +3.5 (M2A)         59.43               58.84             -1.0           -1.8         0.719              0.773            0.708                    0.769                
+ss_hot   8     +3.9 (M2A)         76.10               75.31             -1.0           -1.0         0.703              0.853            0.694                    0.848                
+ss_hot   15    +3.4 (M2A)         88.48               87.85             -0.7           -0.7         0.741              0.908            0.741                    0.908                
+ff_cold  0     +1.3 (M2A)         68.13               66.92             -1.8           -8.2         0.800              0.560            0.776                    0.558                
+ff_cold  8     +1.6 (M2A)         86.45               84.96             -1.7           -5.3         0.784              0.627            0.766                    0.627                
+ff_cold  15    +0.9 (M2A)         102.58              100.63            -1.9           -4.1         0.791              0.676            0.780                    0.675                
+ff_hot   0     +2.6 (M2A)         59.80               58.95             -1.4           -4.9         0.861              0.762            0.848                    0.760                
+ff_hot   8     +2.5 (M2A)         77.70               76.98             -0.9           -1.8         0.796              0.848            0.786                    0.844                
+ff_hot   15    +1.7 (M2A)         91.63               91.28             -0.4           -0.5         0.790              0.911            0.783                    0.907                
 =======  ====  =================  ==================  ================  =============  ===========  =================  ===============  =======================  =====================
 
 Device gm
@@ -43,96 +43,96 @@ sqrt(2 I K) of each input device at its operating-point current, against ngspice
 =======  ====  ======  ======  ================  ===============  =======
 corner   code  device  I uA    sqrt(2 I K) uA/V  ngspice gm uA/V  error %
 =======  ====  ======  ======  ================  ===============  =======
-tt       0     M1A     5.674   130.19            126.61           +2.8   
-tt       0     M2A     5.916   135.23            130.97           +3.2   
-tt       0     M1B     5.916   135.23            130.97           +3.2   
-tt       0     M2B     5.674   130.19            126.61           +2.8   
-tt       0     M1C     2.895   65.30             63.98            +2.1   
-tt       0     M2C     2.895   65.30             63.98            +2.1   
-tt       8     M1A     11.039  238.28            233.51           +2.0   
-tt       8     M2A     11.885  254.30            247.32           +2.8   
-tt       8     M1B     11.885  254.30            247.32           +2.8   
-tt       8     M2B     11.039  238.28            233.51           +2.0   
-tt       8     M1C     5.721   121.36            119.12           +1.9   
-tt       8     M2C     5.721   121.36            119.12           +1.9   
-tt       15    M1A     15.566  318.77            316.57           +0.7   
-tt       15    M2A     17.160  347.12            340.36           +2.0   
-tt       15    M1B     17.160  347.12            340.36           +2.0   
-tt       15    M2B     15.566  318.77            316.57           +0.7   
-tt       15    M1C     8.160   163.75            162.56           +0.7   
-tt       15    M2C     8.160   163.75            162.56           +0.7   
-ss_cold  0     M1A     5.260   142.03            139.41           +1.9   
-ss_cold  0     M2A     5.493   147.77            144.61           +2.2   
-ss_cold  0     M1B     5.493   147.77            144.61           +2.2   
-ss_cold  0     M2B     5.260   142.03            139.41           +1.9   
-ss_cold  0     M1C     2.685   71.68             69.89            +2.6   
-ss_cold  0     M2C     2.685   71.68             69.89            +2.6   
-ss_cold  8     M1A     10.226  257.77            254.34           +1.3   
-ss_cold  8     M2A     11.081  276.98            271.59           +2.0   
-ss_cold  8     M1B     11.081  276.98            271.59           +2.0   
-ss_cold  8     M2B     10.226  257.77            254.34           +1.3   
-ss_cold  8     M1C     5.314   131.16            129.08           +1.6   
-ss_cold  8     M2C     5.314   131.16            129.08           +1.6   
-ss_cold  15    M1A     14.380  345.55            342.73           +0.8   
-ss_cold  15    M2A     16.027  377.28            373.19           +1.1   
-ss_cold  15    M1B     16.027  377.28            373.19           +1.1   
-ss_cold  15    M2B     14.380  345.55            342.73           +0.8   
-ss_cold  15    M1C     7.575   176.64            175.58           +0.6   
-ss_cold  15    M2C     7.575   176.64            175.58           +0.6   
-ss_hot   0     M1A     5.554   110.14            107.41           +2.5   
-ss_hot   0     M2A     5.996   118.25            114.12           +3.6   
-ss_hot   0     M1B     5.996   118.25            114.12           +3.6   
-ss_hot   0     M2B     5.554   110.14            107.41           +2.5   
-ss_hot   0     M1C     2.883   56.54             55.43            +2.0   
-ss_hot   0     M2C     2.883   56.54             55.43            +2.0   
-ss_hot   8     M1A     10.624  200.81            196.98           +1.9   
-ss_hot   8     M2A     12.169  226.87            217.75           +4.2   
-ss_hot   8     M1B     12.169  226.87            217.75           +4.2   
-ss_hot   8     M2B     10.624  200.81            196.98           +1.9   
-ss_hot   8     M1C     5.681   105.77            103.92           +1.8   
-ss_hot   8     M2C     5.681   105.77            103.92           +1.8   
-ss_hot   15    M1A     14.750  267.34            264.99           +0.9   
-ss_hot   15    M2A     17.752  314.51            300.56           +4.6   
-ss_hot   15    M1B     17.752  314.51            300.56           +4.6   
-ss_hot   15    M2B     14.750  267.34            264.99           +0.9   
-ss_hot   15    M1C     8.086   143.11            142.31           +0.6   
-ss_hot   15    M2C     8.086   143.11            142.31           +0.6   
-ff_cold  0     M1A     5.704   153.33            150.59           +1.8   
-ff_cold  0     M2A     5.828   156.31            153.33           +1.9   
-ff_cold  0     M1B     5.828   156.31            153.33           +1.9   
-ff_cold  0     M2B     5.704   153.33            150.59           +1.8   
-ff_cold  0     M1C     2.881   76.21             74.81            +1.9   
-ff_cold  0     M2C     2.881   76.21             74.81            +1.9   
-ff_cold  8     M1A     11.207  281.14            276.93           +1.5   
-ff_cold  8     M2A     11.673  291.37            286.27           +1.8   
-ff_cold  8     M1B     11.673  291.37            286.27           +1.8   
-ff_cold  8     M2B     11.207  281.14            276.93           +1.5   
-ff_cold  8     M1C     5.713   140.34            138.25           +1.5   
-ff_cold  8     M2C     5.713   140.34            138.25           +1.5   
-ff_cold  15    M1A     15.911  377.24            375.73           +0.4   
-ff_cold  15    M2A     16.803  395.92            392.09           +1.0   
-ff_cold  15    M1B     16.803  395.92            392.09           +1.0   
-ff_cold  15    M2B     15.911  377.24            375.73           +0.4   
-ff_cold  15    M1C     8.165   188.91            188.27           +0.3   
-ff_cold  15    M2C     8.165   188.91            188.27           +0.3   
-ff_hot   0     M1A     5.973   117.92            115.31           +2.3   
-ff_hot   0     M2A     6.206   122.10            118.84           +2.7   
-ff_hot   0     M1B     6.206   122.10            118.84           +2.7   
-ff_hot   0     M2B     5.973   117.92            115.31           +2.3   
-ff_hot   0     M1C     3.043   59.93             58.45            +2.5   
-ff_hot   0     M2C     3.043   59.93             58.45            +2.5   
-ff_hot   8     M1A     11.628  218.68            214.61           +1.9   
-ff_hot   8     M2A     12.423  231.87            225.50           +2.8   
-ff_hot   8     M1B     12.423  231.87            225.50           +2.8   
-ff_hot   8     M2B     11.628  218.68            214.61           +1.9   
-ff_hot   8     M1C     6.004   111.82            109.69           +1.9   
-ff_hot   8     M2C     6.004   111.82            109.69           +1.9   
-ff_hot   15    M1A     16.419  294.21            292.67           +0.5   
-ff_hot   15    M2A     17.895  318.57            311.14           +2.4   
-ff_hot   15    M1B     17.895  318.57            311.14           +2.4   
-ff_hot   15    M2B     16.419  294.21            292.67           +0.5   
-ff_hot   15    M1C     8.561   151.57            150.39           +0.8   
-ff_hot   15    M2C     8.561   151.57            150.39           +0.8   
+tt       0     M1A     8.949   196.12            193.18           +1.5   
+tt       0     M2A     9.510   207.85            202.73           +2.5   
+tt       0     M1B     9.510   207.85            202.73           +2.5   
+tt       0     M2B     8.949   196.12            193.18           +1.5   
+tt       0     M1C     4.608   99.52             98.15            +1.4   
+tt       0     M2C     4.608   99.52             98.15            +1.4   
+tt       8     M1A     11.755  251.87            247.21           +1.9   
+tt       8     M2A     12.727  269.74            262.96           +2.6   
+tt       8     M1B     12.727  269.74            262.96           +2.6   
+tt       8     M2B     11.755  251.87            247.21           +1.9   
+tt       8     M1C     6.109   128.52            126.34           +1.7   
+tt       8     M2C     6.109   128.52            126.34           +1.7   
+tt       15    M1A     14.145  294.75            291.29           +1.2   
+tt       15    M2A     15.572  318.87            313.51           +1.7   
+tt       15    M1B     15.572  318.87            313.51           +1.7   
+tt       15    M2B     14.145  294.75            291.29           +1.2   
+tt       15    M1C     7.412   151.19            149.68           +1.0   
+tt       15    M2C     7.412   151.19            149.68           +1.0   
+ss_cold  0     M1A     8.230   209.79            209.57           +0.1   
+ss_cold  0     M2A     8.797   223.95            221.56           +1.1   
+ss_cold  0     M1B     8.797   223.95            221.56           +1.1   
+ss_cold  0     M2B     8.230   209.79            209.57           +0.1   
+ss_cold  0     M1C     4.249   106.72            105.88           +0.8   
+ss_cold  0     M2C     4.249   106.72            105.88           +0.8   
+ss_cold  8     M1A     10.812  271.01            267.29           +1.4   
+ss_cold  8     M2A     11.782  292.24            286.71           +1.9   
+ss_cold  8     M1B     11.782  292.24            286.71           +1.9   
+ss_cold  8     M2B     10.812  271.01            267.29           +1.4   
+ss_cold  8     M1C     5.634   138.06            135.94           +1.6   
+ss_cold  8     M2C     5.634   138.06            135.94           +1.6   
+ss_cold  15    M1A     13.004  317.89            314.24           +1.2   
+ss_cold  15    M2A     14.421  346.36            341.37           +1.5   
+ss_cold  15    M1B     14.421  346.36            341.37           +1.5   
+ss_cold  15    M2B     13.004  317.89            314.24           +1.2   
+ss_cold  15    M1C     6.835   162.50            160.80           +1.1   
+ss_cold  15    M2C     6.835   162.50            160.80           +1.1   
+ss_hot   0     M1A     8.638   164.50            162.87           +1.0   
+ss_hot   0     M2A     9.704   184.44            178.20           +3.5   
+ss_hot   0     M1B     9.704   184.44            178.20           +3.5   
+ss_hot   0     M2B     8.638   164.50            162.87           +1.0   
+ss_hot   0     M1C     4.575   86.28             85.35            +1.1   
+ss_hot   0     M2C     4.575   86.28             85.35            +1.1   
+ss_hot   8     M1A     11.207  210.83            207.02           +1.8   
+ss_hot   8     M2A     13.102  241.90            232.84           +3.9   
+ss_hot   8     M1B     13.102  241.90            232.84           +3.9   
+ss_hot   8     M2B     11.207  210.83            207.02           +1.8   
+ss_hot   8     M1C     6.058   112.00            110.21           +1.6   
+ss_hot   8     M2C     6.058   112.00            110.21           +1.6   
+ss_hot   15    M1A     13.334  245.57            242.31           +1.3   
+ss_hot   15    M2A     16.158  288.48            278.87           +3.4   
+ss_hot   15    M1B     16.158  288.48            278.87           +3.4   
+ss_hot   15    M2B     13.334  245.57            242.31           +1.3   
+ss_hot   15    M1C     7.342   132.03            130.84           +0.9   
+ss_hot   15    M2C     7.342   132.03            130.84           +0.9   
+ff_cold  0     M1A     9.060   231.29            229.25           +0.9   
+ff_cold  0     M2A     9.378   239.01            235.92           +1.3   
+ff_cold  0     M1B     9.378   239.01            235.92           +1.3   
+ff_cold  0     M2B     9.060   231.29            229.25           +0.9   
+ff_cold  0     M1C     4.605   115.59            114.28           +1.1   
+ff_cold  0     M2C     4.605   115.59            114.28           +1.1   
+ff_cold  8     M1A     11.973  297.85            293.64           +1.4   
+ff_cold  8     M2A     12.509  309.25            304.24           +1.6   
+ff_cold  8     M1B     12.509  309.25            304.24           +1.6   
+ff_cold  8     M2B     11.973  297.85            293.64           +1.4   
+ff_cold  8     M1C     6.113   148.73            146.73           +1.4   
+ff_cold  8     M2C     6.113   148.73            146.73           +1.4   
+ff_cold  15    M1A     14.483  349.54            346.63           +0.8   
+ff_cold  15    M2A     15.256  364.67            361.24           +0.9   
+ff_cold  15    M1B     15.256  364.67            361.24           +0.9   
+ff_cold  15    M2B     14.483  349.54            346.63           +0.8   
+ff_cold  15    M1C     7.423   174.68            173.61           +0.6   
+ff_cold  15    M2C     7.423   174.68            173.61           +0.6   
+ff_hot   0     M1A     9.468   180.56            177.82           +1.5   
+ff_hot   0     M2A     10.013  190.54            185.63           +2.6   
+ff_hot   0     M1B     10.013  190.54            185.63           +2.6   
+ff_hot   0     M2B     9.468   180.56            177.82           +1.5   
+ff_hot   0     M1C     4.865   92.28             90.61            +1.8   
+ff_hot   0     M2C     4.865   92.28             90.61            +1.8   
+ff_hot   8     M1A     12.439  232.14            228.39           +1.6   
+ff_hot   8     M2A     13.382  247.30            241.32           +2.5   
+ff_hot   8     M1B     13.382  247.30            241.32           +2.5   
+ff_hot   8     M2B     12.439  232.14            228.39           +1.6   
+ff_hot   8     M1C     6.446   118.93            117.03           +1.6   
+ff_hot   8     M2C     6.446   118.93            117.03           +1.6   
+ff_hot   15    M1A     14.985  272.04            270.07           +0.7   
+ff_hot   15    M2A     16.345  292.96            287.95           +1.7   
+ff_hot   15    M1B     16.345  292.96            287.95           +1.7   
+ff_hot   15    M2B     14.985  272.04            270.07           +0.7   
+ff_hot   15    M1C     7.818   139.76            138.98           +0.6   
+ff_hot   15    M2C     7.818   139.76            138.98           +0.6   
 =======  ====  ======  ======  ================  ===============  =======
 
 Gm against frequency
@@ -143,13 +143,13 @@ Small-signal Gm at tt and CODE 8, from the .ac run with the outputs held and fro
 ============  =================  =================  ==============  ===============  ===============  ============
 frequency Hz  |Gm| ngspice uA/V  phase ngspice deg  rise ngspice %  |Gm| model uA/V  phase model deg  rise model %
 ============  =================  =================  ==============  ===============  ===============  ============
-1e+05         73.23              -0.0               +0.00           72.06            -0.0             +0.00       
-1e+06         73.23              -0.1               +0.00           72.06            -0.1             +0.00       
-3.16e+06      73.24              -0.2               +0.01           72.06            -0.2             +0.01       
-1e+07         73.31              -0.6               +0.11           72.13            -0.7             +0.10       
-2e+07         73.55              -1.3               +0.44           72.34            -1.4             +0.39       
-3.16e+07      74.04              -2.0               +1.10           72.76            -2.2             +0.98       
-1e+08         80.90              -7.2               +10.47          78.90            -7.4             +9.49       
+1e+05         79.78              -0.0               +0.00           78.86            -0.0             +0.00       
+1e+06         79.78              -0.1               +0.00           78.86            -0.1             +0.00       
+3.16e+06      79.79              -0.4               +0.01           78.87            -0.4             +0.01       
+1e+07         79.83              -1.3               +0.06           78.91            -1.4             +0.06       
+2e+07         79.98              -2.7               +0.24           79.04            -2.7             +0.23       
+3.16e+07      80.27              -4.2               +0.61           79.31            -4.3             +0.57       
+1e+08         84.53              -13.2              +5.95           83.30            -13.3            +5.63       
 ============  =================  =================  ==============  ===============  ===============  ============
 
 Fits
@@ -174,11 +174,11 @@ tt       centre   2 uA     404.2     0.5070  0.426        0.383   0.34
 tt       centre   4 uA     631.8     0.5310  0.424        0.388   0.26           
 tt       centre   8 uA     875       0.5512  0.427        0.403   0.27           
 tt       centre   16 uA    1055      0.5655  0.431        0.417   0.26           
-tt       degen_a  2.5 uS   39.31     0.5111  0.466        0.445   0.18           
-tt       degen_a  5 uS     58.25     0.5403  0.465        0.460   0.16           
-tt       degen_a  10 uS    72.1      0.5633  0.465        0.485   0.15           
-tt       degen_a  20 uS    72.16     0.5619  0.463        0.505   0.21           
-tt       degen_a  40 uS    64.25     0.5090  0.371        0.375   0.29           
+tt       degen_a  2.5 uS   36.96     0.5298  0.425        0.380   0.34           
+tt       degen_a  5 uS     53.46     0.5593  0.422        0.395   0.35           
+tt       degen_a  10 uS    63.38     0.5794  0.426        0.435   0.30           
+tt       degen_a  20 uS    60.06     0.5647  0.436        0.465   0.38           
+tt       degen_a  40 uS    52.61     0.4923  0.381        0.360   0.18           
 ss_cold  input    0.25 uA  109.6     0.4944  0.408        0.318   0.38           
 ss_cold  input    0.5 uA   202.3     0.5155  0.407        0.325   0.40           
 ss_cold  input    1 uA     368.1     0.5373  0.405        0.330   0.42           
@@ -193,11 +193,11 @@ ss_cold  centre   2 uA     531.8     0.5818  0.413        0.358   0.36
 ss_cold  centre   4 uA     830.9     0.6020  0.414        0.360   0.36           
 ss_cold  centre   8 uA     1143      0.6197  0.414        0.363   0.41           
 ss_cold  centre   16 uA    1397      0.6331  0.413        0.363   0.34           
-ss_cold  degen_a  2.5 uS   48.65     0.5825  0.452        0.420   0.30           
-ss_cold  degen_a  5 uS     72.72     0.6065  0.451        0.425   0.24           
-ss_cold  degen_a  10 uS    92.29     0.6273  0.452        0.435   0.25           
-ss_cold  degen_a  20 uS    98.79     0.6367  0.443        0.425   0.21           
-ss_cold  degen_a  40 uS    94.26     0.6210  0.402        0.383   0.19           
+ss_cold  degen_a  2.5 uS   46.23     0.6071  0.402        0.353   0.45           
+ss_cold  degen_a  5 uS     66.51     0.6307  0.400        0.358   0.41           
+ss_cold  degen_a  10 uS    80.41     0.6491  0.399        0.365   0.43           
+ss_cold  degen_a  20 uS    81.31     0.6501  0.397        0.360   0.44           
+ss_cold  degen_a  40 uS    75.19     0.6189  0.367        0.323   0.38           
 ss_hot   input    0.25 uA  53.38     0.3465  0.438        0.325   0.42           
 ss_hot   input    0.5 uA   101.9     0.3785  0.431        0.328   0.51           
 ss_hot   input    1 uA     194.1     0.4110  0.431        0.343   0.42           
@@ -212,11 +212,11 @@ ss_hot   centre   2 uA     313.7     0.4749  0.440        0.400   0.13
 ss_hot   centre   4 uA     501.9     0.5029  0.441        0.417   0.19           
 ss_hot   centre   8 uA     705       0.5265  0.441        0.432   0.21           
 ss_hot   centre   16 uA    851.9     0.5426  0.445        0.460   0.20           
-ss_hot   degen_a  2.5 uS   32.29     0.4896  0.479        0.465   0.24           
-ss_hot   degen_a  5 uS     46.94     0.5239  0.481        0.500   0.16           
-ss_hot   degen_a  10 uS    55.6      0.5465  0.484        0.562   0.12           
-ss_hot   degen_a  20 uS    51.48     0.5227  0.483        0.620   0.27           
-ss_hot   degen_a  40 uS    41.63     0.3823  0.550        0.800   4.95           
+ss_hot   degen_a  2.5 uS   29.23     0.5109  0.443        0.410   0.33           
+ss_hot   degen_a  5 uS     40.87     0.5449  0.441        0.438   0.24           
+ss_hot   degen_a  10 uS    45.13     0.5597  0.449        0.515   0.27           
+ss_hot   degen_a  20 uS    39.65     0.5119  0.454        0.532   0.43           
+ss_hot   degen_a  40 uS    33.31     0.3697  0.483        0.415   0.21           
 ff_cold  input    0.25 uA  109.6     0.4628  0.409        0.323   0.37           
 ff_cold  input    0.5 uA   202.5     0.4838  0.408        0.330   0.38           
 ff_cold  input    1 uA     369.3     0.5055  0.404        0.328   0.32           
@@ -231,11 +231,11 @@ ff_cold  centre   2 uA     537.5     0.5496  0.407        0.350   0.40
 ff_cold  centre   4 uA     837.5     0.5698  0.410        0.355   0.30           
 ff_cold  centre   8 uA     1167      0.5875  0.412        0.360   0.32           
 ff_cold  centre   16 uA    1439      0.6012  0.413        0.365   0.33           
-ff_cold  degen_a  2.5 uS   50.21     0.5436  0.453        0.422   0.32           
-ff_cold  degen_a  5 uS     76.42     0.5675  0.451        0.425   0.31           
-ff_cold  degen_a  10 uS    99.84     0.5892  0.448        0.425   0.27           
-ff_cold  degen_a  20 uS    109.4     0.6011  0.443        0.422   0.22           
-ff_cold  degen_a  40 uS    106       0.5915  0.412        0.388   0.19           
+ff_cold  degen_a  2.5 uS   49.96     0.5603  0.400        0.350   0.45           
+ff_cold  degen_a  5 uS     74.78     0.5843  0.399        0.358   0.45           
+ff_cold  degen_a  10 uS    95.24     0.6046  0.399        0.370   0.39           
+ff_cold  degen_a  20 uS    99.53     0.6100  0.403        0.383   0.41           
+ff_cold  degen_a  40 uS    92.92     0.5878  0.390        0.343   0.41           
 ff_hot   input    0.25 uA  53.13     0.3137  0.443        0.335   0.42           
 ff_hot   input    0.5 uA   101.6     0.3455  0.441        0.348   0.29           
 ff_hot   input    1 uA     193.7     0.3780  0.437        0.358   0.28           
@@ -250,9 +250,9 @@ ff_hot   centre   2 uA     316.9     0.4415  0.440        0.400   0.13
 ff_hot   centre   4 uA     507.2     0.4697  0.442        0.420   0.16           
 ff_hot   centre   8 uA     719.1     0.4937  0.443        0.438   0.28           
 ff_hot   centre   16 uA    884.2     0.5105  0.445        0.460   0.21           
-ff_hot   degen_a  2.5 uS   33.49     0.4489  0.481        0.468   0.23           
-ff_hot   degen_a  5 uS     49.52     0.4834  0.482        0.495   0.13           
-ff_hot   degen_a  10 uS    60.54     0.5088  0.482        0.542   0.10           
-ff_hot   degen_a  20 uS    57.73     0.4946  0.490        0.625   0.29           
-ff_hot   degen_a  40 uS    48.16     0.3862  0.442        0.673   2.04           
+ff_hot   degen_a  2.5 uS   31.24     0.4612  0.454        0.420   0.28           
+ff_hot   degen_a  5 uS     45.83     0.4969  0.452        0.445   0.24           
+ff_hot   degen_a  10 uS    54.18     0.5202  0.460        0.518   0.22           
+ff_hot   degen_a  20 uS    49.7      0.4932  0.490        0.627   0.38           
+ff_hot   degen_a  40 uS    42.1      0.3815  0.590        0.800   1.52           
 =======  =======  =======  ========  ======  ===========  ======  ===============

@@ -144,6 +144,18 @@ let idd_uA = -i(vvdd)[last] * 1e6
 echo "vout_cm_V = $&vout_cm_V"
 echo "idd_uA = $&idd_uA"
 
+* VC buffer room and replica loop error at the same point
+let vc_V = v(xdut.xcore.vc)[last]
+let buffer_gate_V = v(xdut.xcore.buf_in)[last]
+let buffer_drain_V = v(xdut.xcore.vc)[last] - v(xdut.xcore.buf_fb)[last]
+let replica_error_mV = (v(xdut.xcore.vr_top)[last] - v(xdut.xcore.vr_ref)[last]) * 1e3
+let vr_mV = (v(xdut.xcore.vr_top)[last] - v(xdut.xcore.vr_bot)[last]) * 1e3
+echo "vc_V = $&vc_V"
+echo "buffer_gate_V = $&buffer_gate_V"
+echo "buffer_drain_V = $&buffer_drain_V"
+echo "replica_error_mV = $&replica_error_mV"
+echo "vr_mV = $&vr_mV"
+
 * EN low with the reference current still on
 alter vhold_on dc = 0
 alter venable dc = 0

@@ -3,6 +3,7 @@ namespace eval laura::circuit {
     variable nfet sky130_fd_pr__nfet_01v8
     variable nlvt sky130_fd_pr__nfet_01v8_lvt
     variable pfet sky130_fd_pr__pfet_01v8
+    variable plvt sky130_fd_pr__pfet_01v8_lvt
     variable mim sky130_fd_pr__cap_mim_m3_1
     variable pins {INP INN OUTP OUTN VCM IREF EN CODE[0] CODE[1] CODE[2] CODE[3] VDD VSS}
     variable regions {
@@ -10,6 +11,7 @@ namespace eval laura::circuit {
         ref   {kind dnw body VB_REF}
         sub   {kind sub body VSS}
         nwell {kind nwell body VDD}
+        buffer {kind nwell body VDD}
     }
 }
 
@@ -84,6 +86,7 @@ proc laura::circuit::core_devices {sizes} {
     variable nfet
     variable nlvt
     variable pfet
+    variable plvt
     set devices {}
 
     # input quads in PW_SHIFT and PW_REF, replica of the centre pair
@@ -111,7 +114,7 @@ proc laura::circuit::core_devices {sizes} {
         lappend devices {*}[group $sizes $group $name $nfet $node VBN VSS VSS sub 1 col]
     }
 
-    # degeneration, VC replica, shift generator, CMFB pairs
+    # degeneration, shift generator, CMFB pairs
     set col 0
     foreach {name group d g s} {
         MRA degen_a SA1 VC SA2
@@ -126,18 +129,33 @@ proc laura::circuit::core_devices {sizes} {
         lappend devices {*}[group $sizes $group $name $nfet $d $g $s VSS sub 2 col]
     }
 
-    # The VC diode is low-threshold so that the degeneration devices run near 0.2 V of
-    # overdrive, where their triode conductance hardly moves with temperature.
-    lappend devices {*}[group $sizes vc_diode MVC $nlvt VC VC VB_REF VSS sub 2 col]
-
-    # binary-weighted DAC: 8 diode units on IREF, 8 fixed units, bits of 1, 2, 4 and 8 units
+    # VC replica: two triode devices in series from VR_TOP to VR_BOT with VB_REF at their
+    # middle, so that the pair's mean channel potential is the sources' own. The
+    # loop holds VR_TOP - VR_BOT at the reference V_R, the gate-voltage difference of MRS and
+    # MRQ at a fixed current, so the triode conductance follows the DAC current.
     set col 0
-    for {set unit 1} {$unit <= 8} {incr unit} {
-        lappend devices [mos $sizes dac_unit MIREF_$unit $nfet IREF NIREF VSS VSS sub 3 $col]
-        incr col
+    foreach {name group model d g s} [list \
+        MRR1 degen_a $nfet VR_TOP VC VB_REF \
+        MRR2 degen_a $nfet VB_REF VC VR_BOT \
+        MRS vr_diode $nfet VR_GATE VR_GATE VR_BOT \
+        MRQ vr_follower $nlvt VDD VR_GATE VR_REF \
+        MRLS bias_sink $nfet VR_BOT NIREF VSS \
+        MRLD replica_return $nfet VR_BOT VBN VSS \
+        MQS bias_sink $nfet VR_REF NIREF VSS \
+        MXF bias_sink $nfet PFIX NIREF VSS \
+        MAN1 ota_load $nfet AMP_M AMP_M VSS \
+        MAN2 ota_load $nfet BUF_IN AMP_M VSS \
+        MCD loop_cap $nfet VSS BUF_IN VSS \
+        MFS buffer_sink $nfet BUF_FB NIREF VSS \
+        MCY buffer_cap $nfet VSS BUF_FB VSS \
+    ] {
+        lappend devices {*}[group $sizes $group $name $model $d $g $s VSS sub 5 col]
     }
-    for {set unit 1} {$unit <= 8} {incr unit} {
-        lappend devices [mos $sizes dac_unit MDF_$unit $nfet NFIX NIREF VSS VSS sub 3 $col]
+
+    # DAC: the IREF diode, the fixed bank and bits of 1, 2, 4 and 8 units
+    set col 0
+    for {set unit 1} {$unit <= [dict get $sizes iref_diode]} {incr unit} {
+        lappend devices [mos $sizes dac_unit MIREF_$unit $nfet IREF NIREF VSS VSS sub 3 $col]
         incr col
     }
     for {set bit 0} {$bit < 4} {incr bit} {
@@ -145,6 +163,11 @@ proc laura::circuit::core_devices {sizes} {
             lappend devices [mos $sizes dac_unit MD${bit}_$unit $nfet NB$bit NIREF VSS VSS sub 3 $col]
             incr col
         }
+    }
+    set col 0
+    for {set unit 1} {$unit <= [dict get $sizes dac_fixed]} {incr unit} {
+        lappend devices [mos $sizes dac_unit MDF_$unit $nfet NFIX NIREF VSS VSS sub 6 $col]
+        incr col
     }
 
     # DAC output switches, IREF steering, power-down and start-up devices
@@ -165,10 +188,20 @@ proc laura::circuit::core_devices {sizes} {
         MPDS pulldown VB_SH ENB VSS
         MPDR pulldown VB_REF ENB VSS
         MINVN inverter_n ENB EN VSS
+        MINVDN inverter_n DLYB DLY VSS
         MDLYR boost_charge_reset DLY ENB VSS
         MCDLY boost_cap VSS DLY VSS
     } {
         lappend devices {*}[group $sizes $group $name $nfet $d $g $s VSS sub 4 col]
+    }
+
+    # VBN boost: N copies of the VBN diode, switched on VBN while DLY is low
+    set col 0
+    foreach {name group d g s} {
+        MBSW boost_switch_n VBN DLYB BD
+        MBND boost_diode BD VBN VSS
+    } {
+        lappend devices {*}[group $sizes $group $name $nfet $d $g $s VSS sub 7 col]
     }
 
     # PMOS loads and CMFB diodes, the loads split on both sides of the diodes
@@ -182,25 +215,46 @@ proc laura::circuit::core_devices {sizes} {
         lappend devices {*}[group $sizes $group $name $pfet $d $g VDD VDD nwell 0 col]
     }
 
-    # PMOS mirrors of the DAC, enable logic and VBN boost. MIRS opens the replica
-    # follower's drain in power-down, where MPDR holds VB_REF at VSS and the follower
-    # would otherwise conduct from VCM.
+    # PMOS mirrors of the DAC, the fixed bias, enable logic and the VBN boost's
+    # copies of MPN. MIRS opens the replica follower's drain in power-down, where MPDR
+    # holds VB_REF at VSS and the follower would otherwise conduct from VCM.
     set col 0
     foreach {name group d g s} {
         MPD pmos_diode PBIAS PBIAS VDD
         MPN pmos_vbn VBN PBIAS VDD
-        MPV pmos_vc VC PBIAS VDD
+        MPV pmos_vc VR_TOP PBIAS VDD
         MPB pmos_shift VB_SH PBIAS VDD
+        MPFX bias_pmos PFIX PFIX VDD
+        MPG bias_pmos VR_GATE PFIX VDD
+        MAT bias_pmos AMP_T PFIX VDD
+        MF2 buffer_shunt VC BUF_FB VDD
         MINVP inverter_p ENB EN VDD
+        MINVDP inverter_p DLYB DLY VDD
         MPU1 pullup PBIAS EN VDD
         MPU2 pullup CMY EN VDD
         MPU3 pullup CMX EN VDD
+        MPUF pullup PFIX EN VDD
+        MPUY pullup BUF_FB EN VDD
+        MPUD pullup BUF_IN EN VDD
+        MPUQ pullup VR_REF EN VDD
         MCHG boost_charge DLY ENB VDD
         MBST1 boost BST DLY VDD
-        MBST2 boost VBN ENB BST
+        MBST2 boost BSTS ENB BST
+        MBP boost_pmos VBN PBIAS BSTS
         MIRS replica_switch MIR_D ENB VDD
     } {
         lappend devices {*}[group $sizes $group $name $pfet $d $g $s VDD nwell 1 col]
+    }
+
+    # Replica loop amplifier and VC buffer, a PMOS-input flipped voltage follower,
+    # in their own n-well
+    set col 0
+    foreach {name group d g s} {
+        MA1 ota_input AMP_M VR_TOP AMP_T
+        MA2 ota_input BUF_IN VR_REF AMP_T
+        MFP buffer_input BUF_FB BUF_IN VC
+    } {
+        lappend devices {*}[group $sizes $group $name $plvt $d $g $s VDD buffer 0 col]
     }
     return $devices
 }

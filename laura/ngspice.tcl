@@ -101,9 +101,26 @@ proc laura::ngspice::figures {log} {
     return $result
 }
 
+# Text of every file that DECK includes, so that a run is repeated when a netlist
+# changes under an unchanged deck. A file that can't be read counts as changed.
+proc laura::ngspice::inputs {deck} {
+    set text {}
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\.include\s+"?([^"]+?)"?\s*$} $line -> path]} {
+            if {[catch {open $path} channel]} {
+                return "unreadable $path"
+            }
+            append text "$path\n" [read $channel]
+            close $channel
+        }
+    }
+    return $text
+}
+
 # Runs of {deck directory} pairs, JOBS at a time, each in its own tclsh. A run
-# whose folder holds the same deck and a finished mark is kept as it is. Returns
-# the log of every run in order; any failed run is an error naming its folder.
+# whose folder holds the same deck and a finished mark with the same included
+# files is kept as it is. Returns the log of every run in order; any failed run
+# is an error naming its folder.
 proc laura::ngspice::batch {runs jobs} {
     variable batch_state
     set package [file join $::laura::root laura]
@@ -115,7 +132,10 @@ proc laura::ngspice::batch {runs jobs} {
             set channel [open $path]
             set old [read $channel]
             close $channel
-            if {$old eq $deck} {
+            set channel [open $mark]
+            set included [read $channel]
+            close $channel
+            if {$old eq $deck && $included eq [inputs $deck]} {
                 continue
             }
         }
@@ -130,8 +150,11 @@ proc laura::ngspice::batch {runs jobs} {
             set script [list apply {{path deck directory} {
                 lappend ::auto_path $path
                 package require laura
+                set included [laura::ngspice::inputs $deck]
                 laura::ngspice::run $deck $directory
-                close [open [file join $directory finished] w]
+                set channel [open [file join $directory finished] w]
+                puts -nonewline $channel $included
+                close $channel
             }} $package $deck $directory]
             set channel [open |[list [info nameofexecutable] << $script 2>@1] r]
             fconfigure $channel -blocking 0

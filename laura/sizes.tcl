@@ -4,14 +4,16 @@ namespace eval laura::sizes {
     variable groups {
         input centre replica input_dummy centre_dummy
         tail_a tail_c vbn_diode replica_sink cmfb_tail cmfb_input
-        degen_a degen_c vc_diode shift_res
+        degen_a degen_c shift_res
+        vr_diode vr_follower bias_sink replica_return ota_input ota_load loop_cap
+        buffer_input buffer_sink buffer_shunt buffer_cap
         dac_unit dac_switch steer iref_dummy pulldown inverter_n inverter_p
-        boost_cap boost_charge_reset
-        pmos_diode pmos_vbn pmos_vc pmos_shift cmfb_diode load
-        pullup boost boost_charge replica_switch
+        boost_cap boost_charge_reset boost_switch_n boost_diode
+        pmos_diode pmos_vbn pmos_vc pmos_shift bias_pmos cmfb_diode load
+        pullup boost boost_charge boost_pmos replica_switch
     }
     variable device_fields {w l nf}
-    variable scalars {iref_uA load_cap_pF reset_code}
+    variable scalars {iref_uA load_cap_pF reset_code iref_diode dac_fixed}
     variable mim_fields {w l}
 }
 
@@ -150,6 +152,12 @@ proc laura::sizes::check {sizes {source sizes} {lines {}}} {
     set code [dict get $sizes reset_code]
     if {![regexp {^([1-9]|1[0-5])$} $code]} {
         error "[where $source $lines reset_code]: reset_code = \"$code\" is not a whole code from 1 to 15"
+    }
+
+    foreach key {iref_diode dac_fixed} {
+        if {![regexp {^[1-9][0-9]*$} [dict get $sizes $key]]} {
+            error "[where $source $lines $key]: $key = \"[dict get $sizes $key]\" is not a whole number of units"
+        }
     }
 
     foreach group $groups {

@@ -86,7 +86,7 @@ set cell_figures [dict merge [laura::ngspice::figures $cell_log] \
 
 test dc-cell-figures {the bench prints every figure of the measurement table} -body {
     lsort [dict keys $cell_figures]
-} -result {gm_center_uS idd_uA offset_mV range_at_end range_vpp rout_kohm tail_dI_pct viref_pd_V vout_cm_V}
+} -result {buffer_drain_V buffer_gate_V gm_center_uS idd_uA offset_mV range_at_end range_vpp replica_error_mV rout_kohm tail_dI_pct vc_V viref_pd_V vout_cm_V vr_mV}
 
 proc spacing {run} {
     set vid [dict get [laura::measure::read_table [file join $run dc_sweep.txt]] vid]

@@ -167,6 +167,35 @@ test batch-changed-deck {a run whose deck changed is run again} -body {
     expr {[dict get [laura::ngspice::figures $log] v(a)] == 1.0}
 } -result 1
 
+test batch-changed-include {a run is repeated when a file that its deck includes changed} -body {
+    set directory [makeDirectory batch_include]
+    set netlist [file join $directory divider.spice]
+    set channel [open $netlist w]
+    puts $channel "r2 a 0 1k"
+    close $channel
+    set deck "batch include\nr1 a b 1k\nv1 b 0 2\n.include $netlist\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    set folder [file join $directory run]
+    set first [dict get [laura::ngspice::figures [lindex [laura::ngspice::batch [list $deck $folder] 1] 0]] v(a)]
+    set channel [open $netlist w]
+    puts $channel "r2 a 0 3k"
+    close $channel
+    set second [dict get [laura::ngspice::figures [lindex [laura::ngspice::batch [list $deck $folder] 1] 0]] v(a)]
+    list [expr {$first == 1.0}] [expr {$second == 1.5}]
+} -result {1 1}
+
+test batch-missing-include {a finished run whose included file is gone is run again, and fails} -body {
+    set directory [makeDirectory batch_gone]
+    set netlist [file join $directory divider.spice]
+    set channel [open $netlist w]
+    puts $channel "r2 a 0 1k"
+    close $channel
+    set deck "batch gone\nr1 a b 1k\nv1 b 0 2\n.include $netlist\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    set folder [file join $directory run]
+    laura::ngspice::batch [list $deck $folder] 1
+    file delete $netlist
+    list [catch {laura::ngspice::batch [list $deck $folder] 1}] [file exists [file join $folder finished]]
+} -result {1 0}
+
 test batch-failure {a failed run is an error that names its folder, and leaves no finished mark} -body {
     set folder [file join [makeDirectory batch_failure] run]
     list [catch {laura::ngspice::batch [list $good_deck [file join $folder ok] $bad_deck $folder] 2} message] \

@@ -204,9 +204,9 @@ test netlist-generator-line {each netlist names its generator first} -body {
 # 8 IREF dummy units, 5 pull-downs, 1 inverter, 2 start-up devices, 12 PMOS loads and
 # CMFB diodes, 10 PMOS mirror units, 1 inverter, 3 pull-ups, 3 start-up devices and the
 # replica drain switch
-test netlist-core-count {gm_core has every device of the first sizes} -body {
+test netlist-core-count {gm_core has every device of the sizes} -body {
     llength [instances $core]
-} -result 151
+} -result 216
 
 test netlist-core-kinds {device kinds of gm_core} -body {
     set count [dict create]
@@ -214,7 +214,7 @@ test netlist-core-kinds {device kinds of gm_core} -body {
         dict incr count [lindex [words $line] 5]
     }
     lsort -stride 2 $count
-} -result {sky130_fd_pr__nfet_01v8 119 sky130_fd_pr__nfet_01v8_lvt 2 sky130_fd_pr__pfet_01v8 30}
+} -result {sky130_fd_pr__nfet_01v8 160 sky130_fd_pr__nfet_01v8_lvt 2 sky130_fd_pr__pfet_01v8 51 sky130_fd_pr__pfet_01v8_lvt 3}
 
 test netlist-core-pins {the subcircuit line carries the 13 pins in order} -body {
     lrange [words [lsearch -inline -regexp $core {^\.subckt}]] 2 end

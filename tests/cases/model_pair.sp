@@ -22,7 +22,7 @@ x2_1 d2 inn s2 body sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
 x2_2 d2 inn s2 body sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
 x2_3 d2 inn s2 body sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
 x2_4 d2 inn s2 body sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
-xr s1 vc s2 0 sky130_fd_pr__nfet_01v8 w=1.2 l=4 nf=1
+xr s1 vc s2 0 sky130_fd_pr__nfet_01v8 w=0.55 l=2 nf=1
 
 itail1 s1 0 12u
 itail2 s2 0 12u

@@ -14,6 +14,13 @@ VSB1 SB1 SA1 0
 VSB2 SB2 SA2 0
 VSC1 SC1 SA1 0
 VSC2 SC2 SA2 0
+* the bias nodes that the bench prints: VC is the triode's gate, the buffer and replica nodes sit at VSS
+VVC VC EN 0
+RBUF_IN BUF_IN VSS 1k
+RBUF_FB BUF_FB VSS 1k
+RVR_TOP VR_TOP VSS 1k
+RVR_REF VR_REF VSS 1k
+RVR_BOT VR_BOT VSS 1k
 .ends gm_core
 .subckt gm_cell INP INN OUTP OUTN VCM IREF EN CODE[0] CODE[1] CODE[2] CODE[3] VDD VSS
 XCORE INP INN OUTP OUTN VCM IREF EN CODE[0] CODE[1] CODE[2] CODE[3] VDD VSS gm_core
