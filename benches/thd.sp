@@ -35,10 +35,12 @@ viref iref_src iref 0
 * outputs on the cell's own MIM loads, DC held by the bench resistor
 rbench outp outn 500k
 
-* VC forcing and output tie of the dc pair
+* VC and BUF_IN forcing and output tie of the dc pair
 gforce xdut.xcore.vc 0 xdut.xcore.vc 0 0
 iforce 0 xdut.xcore.vc 0
 istep 0 xdut.xcore.vc 0
+gforce_in xdut.xcore.buf_in 0 xdut.xcore.buf_in 0 0
+iforce_in 0 xdut.xcore.buf_in 0
 gtie outp outn outp outn 0
 
 xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
@@ -50,8 +52,11 @@ set wr_vecnames
 * dc pair, Vid = +-20 mV at VC +-5 mV
 op
 let vc_op = v(xdut.xcore.vc)
+let buf_in_op = v(xdut.xcore.buf_in)
 alter gforce gain = 1
 alter iforce dc = $&vc_op
+alter gforce_in gain = 1
+alter iforce_in dc = $&buf_in_op
 alter gtie gain = 5e-4
 alter vunit dc = 1
 dc vpeak -0.04 0.04 0.08 istep -0.005 0.005 0.01
@@ -60,6 +65,8 @@ let vc_forced = v(xdut.xcore.vc)
 wrdata dc_pair.txt vid vod vc_forced
 alter gforce gain = 0
 alter iforce dc = 0
+alter gforce_in gain = 0
+alter iforce_in dc = 0
 alter gtie gain = 0
 alter vunit dc = 0
 

@@ -67,15 +67,15 @@ XMCM3 CMX OUTN CMT2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 XMCM4 CMY VCM CMT2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 XMRR1 VR_TOP VC VB_REF VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2 nf=1
 XMRR2 VB_REF VC VR_BOT VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2 nf=1
-XMRS VR_GATE VR_GATE VR_BOT VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
-XMRQ_1 VDD VR_GATE VR_REF VSS sky130_fd_pr__nfet_01v8_lvt w=0.85 l=4 nf=1
-XMRQ_2 VDD VR_GATE VR_REF VSS sky130_fd_pr__nfet_01v8_lvt w=0.85 l=4 nf=1
+XMRS VR_GATE VR_GATE VR_BOT VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1
+XMRQ_1 VDD VR_GATE VR_REF VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=8 nf=1
+XMRQ_2 VDD VR_GATE VR_REF VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=8 nf=1
 XMRLS VR_BOT NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
 XMRLD VR_BOT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.33 l=2 nf=1
 XMQS VR_REF NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
 XMXF PFIX NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
-XMAN1 AMP_M AMP_M VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-XMAN2 BUF_IN AMP_M VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+XMAN1 AMP_M AMP_M VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
+XMAN2 BUF_IN AMP_M VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 XMCD VSS BUF_IN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1
 XMFS BUF_FB NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
 XMCY VSS BUF_FB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1
@@ -94,6 +94,8 @@ XMIREF_12 IREF NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
 XMIREF_13 IREF NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
 XMIREF_14 IREF NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
 XMIREF_15 IREF NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
+XMIREF_16 IREF NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
+XMIREF_17 IREF NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
 XMD0_1 NB0 NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
 XMD1_1 NB1 NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
 XMD1_2 NB1 NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
@@ -182,21 +184,12 @@ XMPD_5 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
 XMPN_1 VBN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
 XMPN_2 VBN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
 XMPN_3 VBN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
-XMPV VR_TOP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
 XMPB VB_SH PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
-XMPFX PFIX PFIX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
-XMPG VR_GATE PFIX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
-XMAT AMP_T PFIX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
-XMF2 VC BUF_FB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 XMINVP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 XMINVDP DLYB DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 XMPU1 PBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 XMPU2 CMY EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 XMPU3 CMX EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
-XMPUF PFIX EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
-XMPUY BUF_FB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
-XMPUD BUF_IN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
-XMPUQ VR_REF EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 XMCHG DLY ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 XMBST1 BST DLY VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 XMBST2 BSTS ENB BST VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
@@ -213,7 +206,16 @@ XMBP_10 VBN PBIAS BSTS VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
 XMBP_11 VBN PBIAS BSTS VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
 XMBP_12 VBN PBIAS BSTS VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
 XMIRS MIR_D ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
-XMA1 AMP_M VR_TOP AMP_T VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1
-XMA2 BUF_IN VR_REF AMP_T VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1
+XMA1 AMP_M VR_TOP AMP_T VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1
+XMA2 BUF_IN VR_REF AMP_T VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1
 XMFP BUF_FB BUF_IN VC VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1
+XMPV VR_TOP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
+XMPFX PFIX PFIX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
+XMPG VR_GATE PFIX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
+XMAT AMP_T PFIX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
+XMF2 VC BUF_FB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
+XMPUF PFIX EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
+XMPUY BUF_FB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
+XMPUD BUF_IN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
+XMPUQ VR_REF EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 .ends gm_core

@@ -191,7 +191,10 @@ proc laura::bench::value {number} {
 # Before the transients, a dc pair measures how Gm depends on VC, which sets the
 # HD3 that the ripple on VC at 2f causes. VC is forced 5 mV above and below its
 # operating point, because the bias loop would pull back a VC that was only
-# nudged. Gm comes from the output at Vid = -20 and +20 mV with the outputs tied
+# nudged. The buffer's input BUF_IN is held at its own operating point too. Left
+# free, the replica loop rails it at either step, and on the extracted cell the
+# buffer's extra supply current through the VDD wiring turned the sign of the
+# sensitivity at tt. Gm comes from the output at Vid = -20 and +20 mV with the outputs tied
 # by 2 kOhm. The common-mode loop then keeps the outputs where they sit in the
 # transient, and rout, which also moves with VC, carries almost none of the
 # current. On the 500 kOhm bench resistor alone the sensitivity read 10 % low at tt.
@@ -261,10 +264,12 @@ einn inn vcm vid 0 -0.5
 
 @OUTPUT@
 
-* VC forcing and output tie of the dc pair
+* VC and BUF_IN forcing and output tie of the dc pair
 gforce xdut.xcore.vc 0 xdut.xcore.vc 0 0
 iforce 0 xdut.xcore.vc 0
 istep 0 xdut.xcore.vc 0
+gforce_in xdut.xcore.buf_in 0 xdut.xcore.buf_in 0 0
+iforce_in 0 xdut.xcore.buf_in 0
 gtie outp outn outp outn 0
 
 xdut inp inn outp outn vcm iref en code0 code1 code2 code3 vdd 0 gm_cell
@@ -276,8 +281,11 @@ set wr_vecnames
 * dc pair, Vid = +-20 mV at VC +-5 mV
 op
 let vc_op = v(xdut.xcore.vc)
+let buf_in_op = v(xdut.xcore.buf_in)
 alter gforce gain = 1
 alter iforce dc = $&vc_op
+alter gforce_in gain = 1
+alter iforce_in dc = $&buf_in_op
 alter gtie gain = 5e-4
 alter vunit dc = 1
 dc vpeak -0.04 0.04 0.08 istep -0.005 0.005 0.01
@@ -286,6 +294,8 @@ let vc_forced = v(xdut.xcore.vc)
 wrdata dc_pair.txt vid @NAME@ vc_forced
 alter gforce gain = 0
 alter iforce dc = 0
+alter gforce_in gain = 0
+alter iforce_in dc = 0
 alter gtie gain = 0
 alter vunit dc = 0
 

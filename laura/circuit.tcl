@@ -11,7 +11,9 @@ namespace eval laura::circuit {
         ref   {kind dnw body VB_REF}
         sub   {kind sub body VSS}
         nwell {kind nwell body VDD}
+        dac   {kind sub body VSS}
         buffer {kind nwell body VDD}
+        loop  {kind sub body VSS}
     }
 }
 
@@ -133,6 +135,10 @@ proc laura::circuit::core_devices {sizes} {
     # middle, so that the pair's mean channel potential is the sources' own. The
     # loop holds VR_TOP - VR_BOT at the reference V_R, the gate-voltage difference of MRS and
     # MRQ at a fixed current, so the triode conductance follows the DAC current.
+    # The loop, its amplifier and the VC buffer have regions of their own at the top
+    # of the cell. With them in the main rows, their nets crossed the whole trunk
+    # bundle, and the coupling capacitors made every simulation of the extracted
+    # cell about twice as slow.
     set col 0
     foreach {name group model d g s} [list \
         MRR1 degen_a $nfet VR_TOP VC VB_REF \
@@ -142,40 +148,45 @@ proc laura::circuit::core_devices {sizes} {
         MRLS bias_sink $nfet VR_BOT NIREF VSS \
         MRLD replica_return $nfet VR_BOT VBN VSS \
         MQS bias_sink $nfet VR_REF NIREF VSS \
-        MXF bias_sink $nfet PFIX NIREF VSS \
-        MAN1 ota_load $nfet AMP_M AMP_M VSS \
-        MAN2 ota_load $nfet BUF_IN AMP_M VSS \
-        MCD loop_cap $nfet VSS BUF_IN VSS \
-        MFS buffer_sink $nfet BUF_FB NIREF VSS \
-        MCY buffer_cap $nfet VSS BUF_FB VSS \
     ] {
-        lappend devices {*}[group $sizes $group $name $model $d $g $s VSS sub 5 col]
+        lappend devices {*}[group $sizes $group $name $model $d $g $s VSS loop 1 col]
+    }
+    set col 0
+    foreach {name group d g s} {
+        MXF bias_sink PFIX NIREF VSS
+        MAN1 ota_load AMP_M AMP_M VSS
+        MAN2 ota_load BUF_IN AMP_M VSS
+        MCD loop_cap VSS BUF_IN VSS
+        MFS buffer_sink BUF_FB NIREF VSS
+        MCY buffer_cap VSS BUF_FB VSS
+    } {
+        lappend devices {*}[group $sizes $group $name $nfet $d $g $s VSS loop 0 col]
     }
 
     # DAC: the IREF diode, the fixed bank and bits of 1, 2, 4 and 8 units
     set col 0
     for {set unit 1} {$unit <= [dict get $sizes iref_diode]} {incr unit} {
-        lappend devices [mos $sizes dac_unit MIREF_$unit $nfet IREF NIREF VSS VSS sub 3 $col]
+        lappend devices [mos $sizes dac_unit MIREF_$unit $nfet IREF NIREF VSS VSS dac 0 $col]
         incr col
     }
     for {set bit 0} {$bit < 4} {incr bit} {
         for {set unit 1} {$unit <= (1 << $bit)} {incr unit} {
-            lappend devices [mos $sizes dac_unit MD${bit}_$unit $nfet NB$bit NIREF VSS VSS sub 3 $col]
+            lappend devices [mos $sizes dac_unit MD${bit}_$unit $nfet NB$bit NIREF VSS VSS dac 0 $col]
             incr col
         }
     }
     set col 0
     for {set unit 1} {$unit <= [dict get $sizes dac_fixed]} {incr unit} {
-        lappend devices [mos $sizes dac_unit MDF_$unit $nfet NFIX NIREF VSS VSS sub 6 $col]
+        lappend devices [mos $sizes dac_unit MDF_$unit $nfet NFIX NIREF VSS VSS dac 1 $col]
         incr col
     }
 
     # DAC output switches, IREF steering, power-down and start-up devices
     set col 0
-    lappend devices [mos $sizes dac_switch MSWF $nfet PBIAS EN NFIX VSS sub 4 $col]
+    lappend devices [mos $sizes dac_switch MSWF $nfet PBIAS EN NFIX VSS dac 2 $col]
     incr col
     for {set bit 0} {$bit < 4} {incr bit} {
-        lappend devices [mos $sizes dac_switch MSW$bit $nfet PBIAS CODE\[$bit\] NB$bit VSS sub 4 $col]
+        lappend devices [mos $sizes dac_switch MSW$bit $nfet PBIAS CODE\[$bit\] NB$bit VSS dac 2 $col]
         incr col
     }
     foreach {name group d g s} {
@@ -183,6 +194,11 @@ proc laura::circuit::core_devices {sizes} {
         MSOFF steer IREF ENB NDUM
         MIDUM iref_dummy NDUM NDUM VSS
         MPDI pulldown NIREF ENB VSS
+    } {
+        lappend devices {*}[group $sizes $group $name $nfet $d $g $s VSS dac 2 col]
+    }
+    set col 0
+    foreach {name group d g s} {
         MPDN pulldown VBN ENB VSS
         MPDC pulldown VC ENB VSS
         MPDS pulldown VB_SH ENB VSS
@@ -222,21 +238,12 @@ proc laura::circuit::core_devices {sizes} {
     foreach {name group d g s} {
         MPD pmos_diode PBIAS PBIAS VDD
         MPN pmos_vbn VBN PBIAS VDD
-        MPV pmos_vc VR_TOP PBIAS VDD
         MPB pmos_shift VB_SH PBIAS VDD
-        MPFX bias_pmos PFIX PFIX VDD
-        MPG bias_pmos VR_GATE PFIX VDD
-        MAT bias_pmos AMP_T PFIX VDD
-        MF2 buffer_shunt VC BUF_FB VDD
         MINVP inverter_p ENB EN VDD
         MINVDP inverter_p DLYB DLY VDD
         MPU1 pullup PBIAS EN VDD
         MPU2 pullup CMY EN VDD
         MPU3 pullup CMX EN VDD
-        MPUF pullup PFIX EN VDD
-        MPUY pullup BUF_FB EN VDD
-        MPUD pullup BUF_IN EN VDD
-        MPUQ pullup VR_REF EN VDD
         MCHG boost_charge DLY ENB VDD
         MBST1 boost BST DLY VDD
         MBST2 boost BSTS ENB BST
@@ -247,7 +254,7 @@ proc laura::circuit::core_devices {sizes} {
     }
 
     # Replica loop amplifier and VC buffer, a PMOS-input flipped voltage follower,
-    # in their own n-well
+    # in their own n-well with the loop's PMOS bias
     set col 0
     foreach {name group d g s} {
         MA1 ota_input AMP_M VR_TOP AMP_T
@@ -255,6 +262,20 @@ proc laura::circuit::core_devices {sizes} {
         MFP buffer_input BUF_FB BUF_IN VC
     } {
         lappend devices {*}[group $sizes $group $name $plvt $d $g $s VDD buffer 0 col]
+    }
+    set col 0
+    foreach {name group d g s} {
+        MPV pmos_vc VR_TOP PBIAS VDD
+        MPFX bias_pmos PFIX PFIX VDD
+        MPG bias_pmos VR_GATE PFIX VDD
+        MAT bias_pmos AMP_T PFIX VDD
+        MF2 buffer_shunt VC BUF_FB VDD
+        MPUF pullup PFIX EN VDD
+        MPUY pullup BUF_FB EN VDD
+        MPUD pullup BUF_IN EN VDD
+        MPUQ pullup VR_REF EN VDD
+    } {
+        lappend devices {*}[group $sizes $group $name $pfet $d $g $s VDD buffer 1 col]
     }
     return $devices
 }

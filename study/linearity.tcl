@@ -1,4 +1,4 @@
-# Distortion of gm_cell against frequency and amplitude, and the bias nodes behind it (tt, CODE 8)
+# Distortion of gm_cell and the bias nodes behind it at tt and CODE 8, and (--split) HD3 in parts at given corners and codes
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root laura]
 package require laura
@@ -29,6 +29,23 @@ namespace eval study {
         short_degen "degeneration at half W and half L" {degen_a {w 0.6 l 2 nf 1} degen_c {w 0.6 l 2 nf 1 series 2}}
     }
     variable bypass 2e-12
+
+    # HD3 split at 0.5 Vpp and 10 MHz, as NETLIST CORNER CODE
+    variable split_folder [file join $root build study split]
+    variable split_points {
+        schematic   ss_cold 0
+        schematic   ss_cold 8
+        schematic   ss_cold 15
+        schematic   tt      8
+        schematic   ff_cold 0
+        large_tails ss_cold 0
+    }
+    # Every NMOS mirrored from VBN at twice W and twice L keeps the ratios and
+    # puts four times the tail gate area on the six source nodes.
+    variable split_variants {
+        large_tails "tails at twice W and L" {tail_a tail_c vbn_diode replica_sink cmfb_tail boost_diode replica_return}
+    }
+    variable static_frequency 100e3
     variable netlists [dict create]
     variable pending {}
     variable running 0
@@ -40,20 +57,13 @@ namespace eval study {
 # netlists
 
 proc study::netlists {extracted} {
-    variable root
     variable folder
     variable netlists
-    dict set netlists schematic [dict create prefix xdut.xcore. includes \
-        [list [file join $root cells gm_cell.spice] [file join $root cells gm_core.spice]]]
+    schematic
 
-    variable sizes
     variable variants
     foreach {variant - groups} $variants {
-        set directory [file join $folder $variant]
-        laura::netlist::write [laura::circuit::build [dict merge $sizes $groups]] $directory \
-            "designs/gm_cell.sizes with [join [dict keys $groups] { and }] changed by study/linearity.tcl"
-        dict set netlists $variant [dict create prefix xdut.xcore. includes \
-            [list [file join $directory gm_cell.spice] [file join $directory gm_core.spice]]]
+        variant $variant $groups
     }
 
     file mkdir $folder
@@ -83,6 +93,40 @@ proc study::netlists {extracted} {
     puts $channel [join $kept \n]
     close $channel
     dict set netlists nocap [dict create prefix xdut.xcore_ includes [list $nocap] dropped $dropped]
+}
+
+proc study::schematic {} {
+    variable root
+    variable netlists
+    dict set netlists schematic [dict create prefix xdut.xcore. includes \
+        [list [file join $root cells gm_cell.spice] [file join $root cells gm_core.spice]]]
+}
+
+# A copy of the schematic with some size groups replaced, in its own folder
+proc study::variant {name groups} {
+    variable sizes
+    variable folder
+    variable netlists
+    set directory [file join $folder $name]
+    laura::netlist::write [laura::circuit::build [dict merge $sizes $groups]] $directory \
+        "designs/gm_cell.sizes with [join [dict keys $groups] { and }] changed by study/linearity.tcl"
+    dict set netlists $name [dict create prefix xdut.xcore. includes \
+        [list [file join $directory gm_cell.spice] [file join $directory gm_core.spice]]]
+}
+
+# size groups with w and l times factor
+proc study::scaled {sizes groups factor} {
+    set result [dict create]
+    foreach group $groups {
+        if {![dict exists $sizes $group w] || ![dict exists $sizes $group l]} {
+            error "size group $group has no w and l to scale"
+        }
+        set size [dict get $sizes $group]
+        dict set size w [expr {[dict get $size w] * $factor}]
+        dict set size l [expr {[dict get $size l] * $factor}]
+        dict set result $group $size
+    }
+    return $result
 }
 
 # run list
@@ -154,6 +198,8 @@ proc study::deck {job} {
     variable folder
     set netlist [dict get $netlists [dict get $job netlist]]
     set source "designs/gm_cell.sizes, [dict get $job netlist] netlist"
+    set corner [expr {[dict exists $job corner] ? [dict get $job corner] : "tt"}]
+    set code [expr {[dict exists $job code] ? [dict get $job code] : 8}]
 
     if {[dict get $job bench] eq "gate"} {
         return [laura::ngspice::compose [gate_deck $job] tt {}]
@@ -168,22 +214,25 @@ proc study::deck {job} {
     }
     if {[dict get $job bench] eq "dc"} {
         set bench [laura::bench::dc $sizes $source]
-        set params {code 8}
+        set params [list code $code]
     } else {
         set bench [laura::bench::thd $sizes $source [dict get $job frequency] [dict get $job bench]]
-        set params {code 8 hd3_0p8 0}
+        set params [list code $code hd3_0p8 0]
         set peak [expr {[dict get $job amplitude] / 2.0}]
         set bench [string map [list "vpeak peak 0 0.25" "vpeak peak 0 $peak"] $bench]
 
-        # probe columns
+        # probe columns, cut where the bench cuts vc
+        if {![regexp -line {^\s*let vc = v\(xdut\.xcore\.vc\)(\[\d+,\d+\])$} $bench - slice]} {
+            error "[dict get $job name]: the thd bench has no window on vc to cut the probes by"
+        }
         set nodes [lmap node $probes {string cat "v(xdut.xcore.$node)"}]
         set names [lsearch -all -inline -not $probes vc]
-        set lets [lmap node $names {string cat "let $node = v(xdut.xcore.$node)\[100,1100\]"}]
+        set lets [lmap node $names {string cat "let $node = v(xdut.xcore.$node)$slice"}]
         regsub -all -line {^(\s*linearize [^\n]*) v\(xdut\.xcore\.vc\)$} $bench "\\1 $nodes" bench
         regsub -all -line {^(\s*let vc = [^\n]*)$} $bench "\\1\n[join $lets \n]" bench
         regsub -all -line {^(\s*wrdata thd_\S+ [^\n]*)$} $bench "\\1 $names" bench
     }
-    set deck [laura::ngspice::compose $bench tt [dict get $netlist includes] $params]
+    set deck [laura::ngspice::compose $bench $corner [dict get $netlist includes] $params]
     if {![regexp -line {^\.option.* sparse} $deck]} {
         regsub -line {^(\.lib .*)$} $deck "\\1\n.option sparse rshunt=1e12" deck
     }
@@ -222,6 +271,21 @@ proc study::deck {job} {
     variable bypass
     foreach node [expr {[dict exists $job bypass] ? [dict get $job bypass] : {}}] {
         lappend elements "cbypass_$node xdut.xcore.$node 0 $bypass"
+    }
+
+    # Differential load impedance at f and 3f from a 1 A ac current, which
+    # carries zero in the transients
+    if {[dict exists $job zload]} {
+        set frequency [dict get $job frequency]
+        lappend elements "iload outn outp dc 0 ac 1"
+        set load [list "* load impedance at f and 3f"]
+        foreach order {1 3} {
+            set at [laura::bench::value [expr {$order * $frequency}]]
+            lappend load "ac lin 1 $at $at" \
+                "let z = real(v(outp) - v(outn))" "echo \"load_z${order}_re = \$&z\"" \
+                "let z = imag(v(outp) - v(outn))" "echo \"load_z${order}_im = \$&z\""
+        }
+        set deck [string map [list "\n.endc\n" "\n[join $load \n]\n.endc\n"] $deck]
     }
 
     if {[llength $elements]} {
@@ -493,8 +557,10 @@ proc study::figures {name} {
     set frequency [dict get $job frequency]
     if {[dict get $job bench] eq "held"} {
         set result [laura::spectrum::thd $times [dict get $table iout] $frequency 1]
+        dict set result hd3 [laura::spectrum::harmonic $times [dict get $table iout] $frequency 3 1]
     } else {
         set result [laura::spectrum::thd $times [dict get $table vod] $frequency]
+        dict set result hd3 [laura::spectrum::harmonic $times [dict get $table vod] $frequency 3]
     }
 
     # node amplitudes at f and 2f, in mV
@@ -515,6 +581,23 @@ proc study::figures {name} {
         close $channel
         foreach {- node value} [regexp -all -inline -line {^op_(\w+) = (\S+)$} $text] {
             dict set result held $node $value
+        }
+    }
+
+    # load impedance
+    if {[dict exists $job zload]} {
+        if {![info exists text]} {
+            error "$name: no ngspice output"
+        }
+        foreach order {1 3} {
+            set phasor {}
+            foreach part {re im} {
+                if {![regexp -line "^load_z${order}_$part = (\\S+)\$" $text - value] || ![string is double -strict $value]} {
+                    error "$name: no load impedance at harmonic $order in the ngspice output"
+                }
+                lappend phasor $value
+            }
+            dict set result load $order $phasor
         }
     }
     return $result
@@ -758,6 +841,272 @@ proc study::report {extracted} {
     return $text
 }
 
+# HD3 split
+
+# A phasor is {real imaginary}, both finite
+proc study::phasor {name value} {
+    if {[llength $value] != 2} {
+        error "$name phasor \"$value\" is not {real imaginary}"
+    }
+    foreach part $value {
+        if {![string is double -strict $part] || $part != $part || abs($part) == Inf} {
+            error "$name phasor \"$value\" is not finite"
+        }
+    }
+    return $value
+}
+
+proc study::magnitude {value} {
+    expr {hypot([lindex $value 0], [lindex $value 1])}
+}
+
+# angle of value against reference, -180 to 180 degrees
+proc study::angle {value reference} {
+    set turn [expr {atan2([lindex $value 1], [lindex $value 0]) - atan2([lindex $reference 1], [lindex $reference 0])}]
+    set degrees [expr {180.0 / acos(-1.0) * atan2(sin($turn), cos($turn))}]
+    expr {$degrees <= -180.0 ? $degrees + 360.0 : $degrees}
+}
+
+# A current harmonic as the weighted voltage harmonic that a linear load of
+# impedance z1 at f and z3 at order times f would give. An ideal capacitor
+# turns HD3 by 180 degrees and leaves its size.
+proc study::through_load {value z1 z3 order} {
+    phasor current $value
+    phasor "load at f" $z1
+    phasor "load at harmonic $order" $z3
+    if {!([magnitude $z1] > 0.0)} {
+        error "load impedance at f is zero"
+    }
+    set gain [expr {$order * [magnitude $z3] / [magnitude $z1]}]
+    set turn [expr {atan2([lindex $z3 1], [lindex $z3 0]) - $order * atan2([lindex $z1 1], [lindex $z1 0])}]
+    set real [expr {$gain * ([lindex $value 0] * cos($turn) - [lindex $value 1] * sin($turn))}]
+    set imaginary [expr {$gain * ([lindex $value 0] * sin($turn) + [lindex $value 1] * cos($turn))}]
+    list $real $imaginary
+}
+
+# Parts of the as-is HD3 phasor: VC ripple, VBN, other dynamic and static.
+# Their phasor sum is the as-is phasor, and in_phase is the sum of their sizes.
+proc study::parts {as_is vc_held vc_vbn_held static} {
+    foreach name {as_is vc_held vc_vbn_held static} {
+        phasor [string map {_ " "} $name] [set $name]
+    }
+    set result [dict create]
+    foreach {part from less} [list vc_ripple $as_is $vc_held vbn $vc_held $vc_vbn_held other $vc_vbn_held $static] {
+        dict set result $part [list [expr {[lindex $from 0] - [lindex $less 0]}] \
+            [expr {[lindex $from 1] - [lindex $less 1]}]]
+    }
+    dict set result static $static
+
+    set real 0.0
+    set imaginary 0.0
+    set in_phase 0.0
+    foreach part {vc_ripple vbn other static} {
+        lassign [dict get $result $part] x y
+        set real [expr {$real + $x}]
+        set imaginary [expr {$imaginary + $y}]
+        set in_phase [expr {$in_phase + hypot($x, $y)}]
+    }
+    dict set result sum [list $real $imaginary]
+    dict set result in_phase $in_phase
+    return $result
+}
+
+# Points from words of [NETLIST:]CORNER:CODE, as NETLIST CORNER CODE
+proc study::points {words} {
+    variable split_variants
+    set netlists [list schematic {*}[lmap {name - -} $split_variants {set name}]]
+    set result {}
+    foreach word $words {
+        set fields [split $word :]
+        if {[llength $fields] == 2} {
+            set fields [list schematic {*}$fields]
+        }
+        if {[llength $fields] != 3} {
+            error "point \"$word\" is not \[NETLIST:\]CORNER:CODE"
+        }
+        lassign $fields netlist corner code
+        if {$netlist ni $netlists} {
+            error "point \"$word\": no netlist $netlist, use one of [join $netlists {, }]"
+        }
+        if {![dict exists $laura::ngspice::corners $corner]} {
+            error "point \"$word\": no corner $corner, use one of [join [dict keys $laura::ngspice::corners] {, }]"
+        }
+        if {![regexp {^[0-9]+$} $code] || [scan $code %d] > 15} {
+            error "point \"$word\": code $code is not 0 to 15"
+        }
+        lappend result $netlist $corner [scan $code %d]
+    }
+    if {[llength $result] == 0} {
+        error "no points given"
+    }
+    return $result
+}
+
+proc study::split_jobs {points} {
+    variable static_frequency
+    set jobs {}
+    foreach {netlist corner code} $points {
+        set point ${netlist}_${corner}_c$code
+        set plain [dict create netlist $netlist corner $corner code $code bench mim \
+            frequency 10e6 amplitude 0.5 hold {} replay {}]
+        lappend jobs [dict merge $plain [list name ${point}_as_is zload 1]] \
+            [dict merge $plain [list name ${point}_vc_held hold vc]] \
+            [dict merge $plain [list name ${point}_vc_vbn_held hold {vc vbn}]] \
+            [dict merge $plain [list name ${point}_static bench held frequency $static_frequency]] \
+            [dict merge $plain [list name ${point}_dc bench dc]]
+    }
+    return $jobs
+}
+
+proc study::split_report {points seconds} {
+    variable runs
+    variable folder
+    variable root
+    variable commit
+    variable workers
+    variable split_variants
+    variable static_frequency
+    set text "gm_cell HD3 split, 0.5 Vpp, 10 MHz, MIM load, work tree at commit $commit\n"
+    foreach {variant title groups} $split_variants {
+        append text "$variant: $title ([join $groups {, }])\n"
+    }
+    append text [format "%d runs, %d at once, %.0f s in all\n" [dict size $runs] $workers $seconds]
+    append text "The static part is the HD3 of the output current with the outputs held, at\
+        [format %g [expr {$static_frequency / 1e3}]] kHz,\n" \
+        "taken through the load impedance that the as-is run measures at f and 3f\
+        (an ideal capacitor turns it by 180 degrees).\n" \
+        "The phasor sum of the four parts is the as-is HD3, and the in-phase sum adds their sizes.\n\n"
+
+    set levels {}
+    set phases {}
+    set missing {}
+    foreach {netlist corner code} $points {
+        set point ${netlist}_${corner}_c$code
+        set label [expr {$netlist eq "schematic" ? "$corner, $code" : "$netlist, $corner, $code"}]
+        if {[catch {
+            foreach case {as_is vc_held vc_vbn_held static} {
+                if {![dict exists $runs ${point}_$case figures hd3]} {
+                    error "no HD3 from ${point}_$case"
+                }
+                set $case [dict get $runs ${point}_$case figures hd3]
+            }
+            if {![dict exists $runs ${point}_as_is figures load]} {
+                error "no load impedance from ${point}_as_is"
+            }
+            set load [dict get $runs ${point}_as_is figures load]
+            set moved [through_load $static [dict get $load 1] [dict get $load 3] 3]
+            set parts [parts $as_is $vc_held $vc_vbn_held $moved]
+            set gap [magnitude [lmap x [dict get $parts sum] y $as_is {expr {$x - $y}}]]
+            if {$gap > 1e-9 * [magnitude $as_is]} {
+                error [format "the parts add up to %.3g away from the as-is phasor" $gap]
+            }
+            set ripples [lmap node {vc vbn} {
+                if {![dict exists $runs ${point}_as_is figures probe $node]} {
+                    error "no $node ripple from ${point}_as_is"
+                }
+                format %.3f [lindex [dict get $runs ${point}_as_is figures probe $node] 1]
+            }]
+        } message]} {
+            lappend missing "$label: $message"
+            lappend levels [list $label - - - - - - -]
+            lappend phases [list $label - - - - - - - - -]
+            continue
+        }
+
+        set row [list $label]
+        foreach value [list $as_is {*}[lmap part {vc_ripple vbn other static sum} {dict get $parts $part}]] {
+            lappend row [format %.1f [laura::spectrum::db [magnitude $value]]]
+        }
+        lappend row [format %.1f [laura::spectrum::db [dict get $parts in_phase]]]
+        lappend levels $row
+
+        # phases and the static checks
+        set row [list $label]
+        foreach part {vc_ripple vbn other static} {
+            lappend row [format %.0f [angle [dict get $parts $part] $as_is]]
+        }
+        set turn [angle [through_load {1 0} [dict get $load 1] [dict get $load 3] 3] {1 0}]
+        lappend row [format %.1f $turn] [format %.1f [laura::spectrum::db [magnitude $static]]]
+        if {[dict exists $runs ${point}_dc figures static 0.5 hd3_db]} {
+            lappend row [format %.1f [dict get $runs ${point}_dc figures static 0.5 hd3_db]]
+        } else {
+            lappend row -
+            lappend missing "$label: no dc curve HD3 from ${point}_dc"
+        }
+        lappend phases [list {*}$row {*}$ripples]
+    }
+
+    append text [table "HD3 and its parts, dB of the fundamental" \
+        {"corner, code" "as is" "VC ripple part" "VBN part" "other dynamic part" "static part"
+         "phasor sum" "in-phase sum"} $levels] \n
+    append text [table "Phases of the parts against the as-is HD3, degrees, and the static checks" \
+        [list "corner, code" "VC ripple" VBN "other dynamic" static "load turn at 3f" \
+             "static HD3 [format %g [expr {$static_frequency / 1e3}]] kHz dB" "dc curve HD3 dB" \
+             "VC 2f mV" "VBN 2f mV"] $phases] \n
+
+    # runs
+    set rows {}
+    foreach name [dict keys $runs] {
+        set run [dict get $runs $name]
+        set note [expr {[dict exists $run problem] ? [dict get $run problem] : ""}]
+        set path [string range [file join $folder $name] [string length $root/] end]
+        lappend rows [list $path [dict get $run status] [format %.1f [dict get $run seconds]] $note]
+    }
+    append text [table "Runs, ngspice wall time with $workers at once, one thread each" \
+        {folder status seconds note} $rows]
+    if {[llength $missing]} {
+        append text "\nproblems:\n[join $missing \n]\n"
+    }
+    return [list $text [llength $missing]]
+}
+
+proc study::hd3_split {arguments} {
+    variable folder
+    variable split_folder
+    variable split_points
+    variable split_variants
+    variable sizes
+    set folder $split_folder
+    set points [expr {[llength $arguments] ? [points $arguments] : $split_points}]
+    file mkdir $folder
+    schematic
+    foreach {variant - groups} $split_variants {
+        if {$variant in [lmap {netlist - -} $points {set netlist}]} {
+            variant $variant [scaled $sizes $groups 2]
+        }
+    }
+
+    set start [clock milliseconds]
+    simulate [split_jobs $points]
+    lassign [split_report $points [expr {([clock milliseconds] - $start) / 1000.0}]] text missing
+    puts $text
+    set channel [open [file join $folder report.txt] w]
+    puts -nonewline $channel $text
+    close $channel
+    if {$missing} {
+        error "$missing problems in the split, see [file join $folder report.txt]"
+    }
+}
+
+# Runs the jobs and works out the figures of every run that ended well
+proc study::simulate {jobs} {
+    variable pending
+    variable runs
+    set pending $jobs
+    fill
+    vwait study::finished
+
+    foreach name [dict keys $runs] {
+        if {[dict get $runs $name status] ne "done"} {
+            dict set runs $name problem [lindex [split [string trim [dict get $runs $name output]] \n] end]
+            continue
+        }
+        if {[catch {dict set runs $name figures [figures $name]} message]} {
+            dict set runs $name problem $message
+        }
+    }
+}
+
 # Without an argument the latest extraction at nominal tt is used, never a mismatch sample's
 proc study::extraction {} {
     variable root
@@ -773,8 +1122,6 @@ proc study::extraction {} {
 proc study::main {arguments} {
     variable root
     variable folder
-    variable pending
-    variable runs
     variable commit
     set commit [exec git -C $root log --oneline -1]
     set changed [exec git -C $root status --porcelain -- cells designs laura benches]
@@ -783,12 +1130,27 @@ proc study::main {arguments} {
             lindex [file split [string range $line 3 end]] 0}]] {, }])"
     }
     variable workers
-    if {[lindex $arguments 0] eq "-j"} {
-        set workers [lindex $arguments 1]
-        set arguments [lrange $arguments 2 end]
-        if {![string is integer -strict $workers] || $workers < 1} {
-            error "usage: tclsh study/linearity.tcl ?-j N? ?extracted.spice?"
+    set usage "usage: tclsh study/linearity.tcl ?-j N? ?extracted.spice?\n\
+        or:    tclsh study/linearity.tcl ?-j N? --split ?\[NETLIST:\]CORNER:CODE ...?"
+    set splitting 0
+    while {[llength $arguments]} {
+        if {[lindex $arguments 0] eq "-j"} {
+            set workers [lindex $arguments 1]
+            set arguments [lrange $arguments 2 end]
+            if {![string is integer -strict $workers] || $workers < 1} {
+                error $usage
+            }
+        } elseif {[lindex $arguments 0] eq "--split"} {
+            set splitting 1
+            set arguments [lrange $arguments 1 end]
+        } else {
+            break
         }
+    }
+    if {$splitting} {
+        cd $root
+        hd3_split $arguments
+        return
     }
     set extracted [expr {[llength $arguments] ? [file normalize [lindex $arguments 0]] : [extraction]}]
     if {$extracted eq "" || ![file isfile $extracted]} {
@@ -797,19 +1159,7 @@ proc study::main {arguments} {
     cd $root
     file mkdir $folder
     netlists $extracted
-    set pending [jobs]
-    fill
-    vwait study::finished
-
-    foreach name [dict keys $runs] {
-        if {[dict get $runs $name status] ne "done"} {
-            dict set runs $name problem [lindex [split [string trim [dict get $runs $name output]] \n] end]
-            continue
-        }
-        if {[catch {dict set runs $name figures [figures $name]} message]} {
-            dict set runs $name problem $message
-        }
-    }
+    simulate [jobs]
 
     set text [report $extracted]
     puts $text

@@ -88,6 +88,26 @@ test sizes-octal-units {a unit count of 07 is refused} -body {
     laura::sizes::read [file join $cases sizes_octal_units.sizes]
 } -returnCodes error -match glob -result {*sizes_octal_units.sizes line 35: pmos_vc units = "07" is not a plain decimal number}
 
+test sizes-reset-code-past {a reset code of 16 is past the 4-bit code} -body {
+    laura::sizes::read [file join $cases sizes_reset_code_16.sizes]
+} -returnCodes error -match glob -result {*sizes_reset_code_16.sizes line 7: reset_code = "16" is not a whole code from 1 to 15}
+
+test sizes-reset-code-zero {a reset code of 0 leaves no code below it} -body {
+    laura::sizes::read [file join $cases sizes_reset_code_0.sizes]
+} -returnCodes error -match glob -result {*sizes_reset_code_0.sizes line 7: reset_code = "0" is not a positive number}
+
+test sizes-reset-code-top {a reset code of 15 is read} -body {
+    dict get [laura::sizes::read [file join $cases sizes_reset_code_15.sizes]] reset_code
+} -result 15
+
+test sizes-dac-fixed-half {the fixed DAC bank is a whole number of units} -body {
+    laura::sizes::read [file join $cases sizes_dac_fixed_half.sizes]
+} -returnCodes error -match glob -result {*sizes_dac_fixed_half.sizes line 9: dac_fixed = "24.5" is not a whole number of units}
+
+test sizes-iref-diode-zero {the IREF diode needs at least one unit} -body {
+    laura::sizes::read [file join $cases sizes_iref_diode_0.sizes]
+} -returnCodes error -match glob -result {*sizes_iref_diode_0.sizes line 8: iref_diode = "0" is not a positive number}
+
 test sizes-hex-w {a hex width is refused} -body {
     laura::sizes::read [file join $cases sizes_hex_w.sizes]
 } -returnCodes error -match glob -result {*sizes_hex_w.sizes line 7: centre w = "0x5" is not a plain decimal number}

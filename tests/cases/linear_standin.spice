@@ -8,10 +8,11 @@ ron OUTN VCM 1meg
 cp OUTP VSS 1.2p
 cn OUTN VSS 1.2p
 riref IREF VSS 100k
-* the bench probes xcore.vc
+* the bench probes xcore.vc and xcore.buf_in
 xcore VSS vc_probe
 .ends
 
 .subckt vc_probe VSS
 rvc vc VSS 1meg
+rbuf_in buf_in VSS 1meg
 .ends
