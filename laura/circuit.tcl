@@ -11,9 +11,9 @@ namespace eval laura::circuit {
         ref   {kind dnw body VB_REF}
         sub   {kind sub body VSS}
         nwell {kind nwell body VDD}
-        dac   {kind sub body VSS}
         buffer {kind nwell body VDD}
         loop  {kind sub body VSS}
+        dac   {kind sub body VSS}
     }
 }
 
