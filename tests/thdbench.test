@@ -331,7 +331,7 @@ test thd-pair-standin {the linear stand-in's Gm does not depend on VC} -body {
 # were: the deck with its pair taken out writes the same table.
 set bare_deck $thd_deck
 set removed 0
-foreach title {{VC forcing and output tie of the dc pair} {dc pair, Vid = \+-20 mV at VC \+-5 mV}} {
+foreach title {{VC and BUF_IN forcing and output tie of the dc pair} {dc pair, Vid = \+-20 mV at VC \+-5 mV}} {
     incr removed [regsub "\n\\* $title\n(\[^\n\]+\n)*\n" $bare_deck "\n" bare_deck]
 }
 if {$removed != 2} {
