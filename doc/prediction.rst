@@ -8,7 +8,7 @@ LAURA's model puts each input device on the square law, g_m = sqrt(2 I K), with 
 Runs
 ----
 
-Commit ef4c375 with uncommitted changes, schematic netlists cells/gm_core.spice and cells/gm_cell.spice, 36 ngspice runs in build/prediction: one dc run with and one without the shift (the shifted-well inputs moved to VB_REF) at each corner and at codes 0, 8 and 15, one fit run a corner, and one .ac run at tt and CODE 8.
+Commit f564b9b with uncommitted changes, schematic netlists cells/gm_core.spice and cells/gm_cell.spice, 36 ngspice runs in build/prediction: one dc run with and one without the shift (the shifted-well inputs moved to VB_REF) at each corner and at codes 0, 8 and 15, one fit run a corner, and one .ac run at tt and CODE 8.
 
 Gm and range
 ------------
@@ -18,21 +18,21 @@ The device gm error is the worst of the six input devices. The curve gap is the 
 =======  ====  =================  ==================  ================  =============  ===========  =================  ===============  =======================  =====================
 corner   code  device gm error %  Gm(0) ngspice uA/V  Gm(0) model uA/V  Gm(0) error %  curve gap %  range ngspice Vpp  range model Vpp  range no shift, ngspice  range no shift, model
 =======  ====  =================  ==================  ================  =============  ===========  =================  ===============  =======================  =====================
-tt       0     +2.5 (M2A)         61.56               60.45             -1.8           -5.4         0.813              0.686            0.796                    0.685                
-tt       8     +2.6 (M2A)         79.79               78.86             -1.2           -2.4         0.779              0.763            0.770                    0.760                
-tt       15    +1.7 (M2A)         95.44               94.89             -0.6           -1.0         0.783              0.815            0.781                    0.811                
-ss_cold  0     +1.1 (M2A)         65.22               63.60             -2.5           -5.3         0.692              0.579            0.669                    0.576                
-ss_cold  8     +1.9 (M2A)         83.07               81.23             -2.2           -3.4         0.701              0.645            0.688                    0.643                
-ss_cold  15    +1.5 (M2A)         98.45               96.39             -2.1           -2.7         0.757              0.693            0.764                    0.690                
-ss_hot   0     +3.5 (M2A)         59.43               58.84             -1.0           -1.8         0.719              0.773            0.708                    0.769                
-ss_hot   8     +3.9 (M2A)         76.10               75.31             -1.0           -1.0         0.703              0.853            0.694                    0.848                
-ss_hot   15    +3.4 (M2A)         88.48               87.85             -0.7           -0.7         0.741              0.908            0.741                    0.908                
-ff_cold  0     +1.3 (M2A)         68.13               66.92             -1.8           -8.2         0.800              0.560            0.776                    0.558                
-ff_cold  8     +1.6 (M2A)         86.45               84.96             -1.7           -5.3         0.784              0.627            0.766                    0.627                
-ff_cold  15    +0.9 (M2A)         102.58              100.63            -1.9           -4.1         0.791              0.676            0.780                    0.675                
-ff_hot   0     +2.6 (M2A)         59.80               58.95             -1.4           -4.9         0.861              0.762            0.848                    0.760                
-ff_hot   8     +2.5 (M2A)         77.70               76.98             -0.9           -1.8         0.796              0.848            0.786                    0.844                
-ff_hot   15    +1.7 (M2A)         91.63               91.28             -0.4           -0.5         0.790              0.911            0.783                    0.907                
+tt       0     +1.7 (M2A)         56.34               55.61             -1.3           -5.8         0.801              0.650            0.783                    0.648                
+tt       8     +2.8 (M2A)         73.29               72.08             -1.7           -3.4         0.753              0.725            0.741                    0.722                
+tt       15    +2.3 (M2A)         88.01               87.58             -0.5           -1.1         0.733              0.774            0.725                    0.770                
+ss_cold  0     +0.8 (M1C)         60.05               58.75             -2.2           -5.5         0.670              0.550            0.646                    0.547                
+ss_cold  8     +1.8 (M2A)         76.85               75.13             -2.2           -3.7         0.652              0.612            0.637                    0.609                
+ss_cold  15    +1.8 (M2A)         91.43               89.75             -1.8           -2.5         0.660              0.657            0.652                    0.653                
+ss_hot   0     +2.5 (M2A)         53.21               52.94             -0.5           -2.1         0.740              0.736            0.728                    0.732                
+ss_hot   8     +4.0 (M2A)         69.10               68.14             -1.4           -1.5         0.694              0.819            0.684                    0.814                
+ss_hot   15    +3.7 (M2A)         82.08               81.60             -0.6           -0.6         0.692              0.865            0.682                    0.861                
+ff_cold  0     +0.4 (M2A)         63.23               62.42             -1.3           -8.4         0.768              0.530            0.745                    0.529                
+ff_cold  8     +1.7 (M2A)         80.37               79.13             -1.5           -5.5         0.743              0.595            0.725                    0.593                
+ff_cold  15    +1.4 (M2A)         95.54               94.03             -1.6           -3.9         0.728              0.642            0.716                    0.640                
+ff_hot   0     +1.9 (M2A)         54.34               53.82             -1.0           -5.7         0.867              0.722            0.852                    0.719                
+ff_hot   8     +2.8 (M2A)         71.13               70.03             -1.5           -3.0         0.788              0.806            0.778                    0.803                
+ff_hot   15    +2.1 (M2A)         85.02               84.77             -0.3           -0.7         0.753              0.862            0.743                    0.857                
 =======  ====  =================  ==================  ================  =============  ===========  =================  ===============  =======================  =====================
 
 Device gm
@@ -43,96 +43,96 @@ sqrt(2 I K) of each input device at its operating-point current, against ngspice
 =======  ====  ======  ======  ================  ===============  =======
 corner   code  device  I uA    sqrt(2 I K) uA/V  ngspice gm uA/V  error %
 =======  ====  ======  ======  ================  ===============  =======
-tt       0     M1A     8.949   196.12            193.18           +1.5   
-tt       0     M2A     9.510   207.85            202.73           +2.5   
-tt       0     M1B     9.510   207.85            202.73           +2.5   
-tt       0     M2B     8.949   196.12            193.18           +1.5   
-tt       0     M1C     4.608   99.52             98.15            +1.4   
-tt       0     M2C     4.608   99.52             98.15            +1.4   
-tt       8     M1A     11.755  251.87            247.21           +1.9   
-tt       8     M2A     12.727  269.74            262.96           +2.6   
-tt       8     M1B     12.727  269.74            262.96           +2.6   
-tt       8     M2B     11.755  251.87            247.21           +1.9   
-tt       8     M1C     6.109   128.52            126.34           +1.7   
-tt       8     M2C     6.109   128.52            126.34           +1.7   
-tt       15    M1A     14.145  294.75            291.29           +1.2   
-tt       15    M2A     15.572  318.87            313.51           +1.7   
-tt       15    M1B     15.572  318.87            313.51           +1.7   
-tt       15    M2B     14.145  294.75            291.29           +1.2   
-tt       15    M1C     7.412   151.19            149.68           +1.0   
-tt       15    M2C     7.412   151.19            149.68           +1.0   
-ss_cold  0     M1A     8.230   209.79            209.57           +0.1   
-ss_cold  0     M2A     8.797   223.95            221.56           +1.1   
-ss_cold  0     M1B     8.797   223.95            221.56           +1.1   
-ss_cold  0     M2B     8.230   209.79            209.57           +0.1   
-ss_cold  0     M1C     4.249   106.72            105.88           +0.8   
-ss_cold  0     M2C     4.249   106.72            105.88           +0.8   
-ss_cold  8     M1A     10.812  271.01            267.29           +1.4   
-ss_cold  8     M2A     11.782  292.24            286.71           +1.9   
-ss_cold  8     M1B     11.782  292.24            286.71           +1.9   
-ss_cold  8     M2B     10.812  271.01            267.29           +1.4   
-ss_cold  8     M1C     5.634   138.06            135.94           +1.6   
-ss_cold  8     M2C     5.634   138.06            135.94           +1.6   
-ss_cold  15    M1A     13.004  317.89            314.24           +1.2   
-ss_cold  15    M2A     14.421  346.36            341.37           +1.5   
-ss_cold  15    M1B     14.421  346.36            341.37           +1.5   
-ss_cold  15    M2B     13.004  317.89            314.24           +1.2   
-ss_cold  15    M1C     6.835   162.50            160.80           +1.1   
-ss_cold  15    M2C     6.835   162.50            160.80           +1.1   
-ss_hot   0     M1A     8.638   164.50            162.87           +1.0   
-ss_hot   0     M2A     9.704   184.44            178.20           +3.5   
-ss_hot   0     M1B     9.704   184.44            178.20           +3.5   
-ss_hot   0     M2B     8.638   164.50            162.87           +1.0   
-ss_hot   0     M1C     4.575   86.28             85.35            +1.1   
-ss_hot   0     M2C     4.575   86.28             85.35            +1.1   
-ss_hot   8     M1A     11.207  210.83            207.02           +1.8   
-ss_hot   8     M2A     13.102  241.90            232.84           +3.9   
-ss_hot   8     M1B     13.102  241.90            232.84           +3.9   
-ss_hot   8     M2B     11.207  210.83            207.02           +1.8   
-ss_hot   8     M1C     6.058   112.00            110.21           +1.6   
-ss_hot   8     M2C     6.058   112.00            110.21           +1.6   
-ss_hot   15    M1A     13.334  245.57            242.31           +1.3   
-ss_hot   15    M2A     16.158  288.48            278.87           +3.4   
-ss_hot   15    M1B     16.158  288.48            278.87           +3.4   
-ss_hot   15    M2B     13.334  245.57            242.31           +1.3   
-ss_hot   15    M1C     7.342   132.03            130.84           +0.9   
-ss_hot   15    M2C     7.342   132.03            130.84           +0.9   
-ff_cold  0     M1A     9.060   231.29            229.25           +0.9   
-ff_cold  0     M2A     9.378   239.01            235.92           +1.3   
-ff_cold  0     M1B     9.378   239.01            235.92           +1.3   
-ff_cold  0     M2B     9.060   231.29            229.25           +0.9   
-ff_cold  0     M1C     4.605   115.59            114.28           +1.1   
-ff_cold  0     M2C     4.605   115.59            114.28           +1.1   
-ff_cold  8     M1A     11.973  297.85            293.64           +1.4   
-ff_cold  8     M2A     12.509  309.25            304.24           +1.6   
-ff_cold  8     M1B     12.509  309.25            304.24           +1.6   
-ff_cold  8     M2B     11.973  297.85            293.64           +1.4   
-ff_cold  8     M1C     6.113   148.73            146.73           +1.4   
-ff_cold  8     M2C     6.113   148.73            146.73           +1.4   
-ff_cold  15    M1A     14.483  349.54            346.63           +0.8   
-ff_cold  15    M2A     15.256  364.67            361.24           +0.9   
-ff_cold  15    M1B     15.256  364.67            361.24           +0.9   
-ff_cold  15    M2B     14.483  349.54            346.63           +0.8   
-ff_cold  15    M1C     7.423   174.68            173.61           +0.6   
-ff_cold  15    M2C     7.423   174.68            173.61           +0.6   
-ff_hot   0     M1A     9.468   180.56            177.82           +1.5   
-ff_hot   0     M2A     10.013  190.54            185.63           +2.6   
-ff_hot   0     M1B     10.013  190.54            185.63           +2.6   
-ff_hot   0     M2B     9.468   180.56            177.82           +1.5   
-ff_hot   0     M1C     4.865   92.28             90.61            +1.8   
-ff_hot   0     M2C     4.865   92.28             90.61            +1.8   
-ff_hot   8     M1A     12.439  232.14            228.39           +1.6   
-ff_hot   8     M2A     13.382  247.30            241.32           +2.5   
-ff_hot   8     M1B     13.382  247.30            241.32           +2.5   
-ff_hot   8     M2B     12.439  232.14            228.39           +1.6   
-ff_hot   8     M1C     6.446   118.93            117.03           +1.6   
-ff_hot   8     M2C     6.446   118.93            117.03           +1.6   
-ff_hot   15    M1A     14.985  272.04            270.07           +0.7   
-ff_hot   15    M2A     16.345  292.96            287.95           +1.7   
-ff_hot   15    M1B     16.345  292.96            287.95           +1.7   
-ff_hot   15    M2B     14.985  272.04            270.07           +0.7   
-ff_hot   15    M1C     7.818   139.76            138.98           +0.6   
-ff_hot   15    M2C     7.818   139.76            138.98           +0.6   
+tt       0     M1A     7.943   174.38            173.17           +0.7   
+tt       0     M2A     8.397   184.23            181.07           +1.7   
+tt       0     M1B     8.397   184.23            181.07           +1.7   
+tt       0     M2B     7.943   174.38            173.17           +0.7   
+tt       0     M1C     4.080   88.27             87.86            +0.5   
+tt       0     M2C     4.080   88.27             87.86            +0.5   
+tt       8     M1A     10.444  226.68            222.27           +2.0   
+tt       8     M2A     11.231  241.97            235.38           +2.8   
+tt       8     M1B     11.231  241.97            235.38           +2.8   
+tt       8     M2B     10.444  226.68            222.27           +2.0   
+tt       8     M1C     5.410   115.47            113.39           +1.8   
+tt       8     M2C     5.410   115.47            113.39           +1.8   
+tt       15    M1A     12.578  267.03            262.57           +1.7   
+tt       15    M2A     13.735  287.63            281.14           +2.3   
+tt       15    M1B     13.735  287.63            281.14           +2.3   
+tt       15    M2B     12.578  267.03            262.57           +1.7   
+tt       15    M1C     6.565   136.67            134.62           +1.5   
+tt       15    M2C     6.565   136.67            134.62           +1.5   
+ss_cold  0     M1A     7.292   188.96            187.89           +0.6   
+ss_cold  0     M2A     7.753   198.77            197.84           +0.5   
+ss_cold  0     M1B     7.753   198.77            197.84           +0.5   
+ss_cold  0     M2B     7.292   188.96            187.89           +0.6   
+ss_cold  0     M1C     3.755   95.58             94.78            +0.8   
+ss_cold  0     M2C     3.755   95.58             94.78            +0.8   
+ss_cold  8     M1A     9.590   243.02            240.33           +1.1   
+ss_cold  8     M2A     10.380  261.28            256.55           +1.8   
+ss_cold  8     M1B     10.380  261.28            256.55           +1.8   
+ss_cold  8     M2B     9.590   243.02            240.33           +1.1   
+ss_cold  8     M1C     4.981   123.79            121.97           +1.5   
+ss_cold  8     M2C     4.981   123.79            121.97           +1.5   
+ss_cold  15    M1A     11.547  287.17            283.24           +1.4   
+ss_cold  15    M2A     12.700  311.62            306.02           +1.8   
+ss_cold  15    M1B     12.700  311.62            306.02           +1.8   
+ss_cold  15    M2B     11.547  287.17            283.24           +1.4   
+ss_cold  15    M1C     6.046   146.66            144.57           +1.4   
+ss_cold  15    M2C     6.046   146.66            144.57           +1.4   
+ss_hot   0     M1A     7.702   147.22            146.35           +0.6   
+ss_hot   0     M2A     8.538   162.57            158.59           +2.5   
+ss_hot   0     M1B     8.538   162.57            158.59           +2.5   
+ss_hot   0     M2B     7.702   147.22            146.35           +0.6   
+ss_hot   0     M1C     4.052   76.26             76.29            -0.0   
+ss_hot   0     M2C     4.052   76.26             76.29            -0.0   
+ss_hot   8     M1A     10.018  190.10            186.80           +1.8   
+ss_hot   8     M2A     11.508  215.91            207.65           +4.0   
+ss_hot   8     M1B     11.508  215.91            207.65           +4.0   
+ss_hot   8     M2B     10.018  190.10            186.80           +1.8   
+ss_hot   8     M1C     5.366   100.43            98.77            +1.7   
+ss_hot   8     M2C     5.366   100.43            98.77            +1.7   
+ss_hot   15    M1A     11.941  223.13            219.32           +1.7   
+ss_hot   15    M2A     14.178  258.66            249.38           +3.7   
+ss_hot   15    M1B     14.178  258.66            249.38           +3.7   
+ss_hot   15    M2B     11.941  223.13            219.32           +1.7   
+ss_hot   15    M1C     6.507   119.19            117.51           +1.4   
+ss_hot   15    M2C     6.507   119.19            117.51           +1.4   
+ff_cold  0     M1A     8.028   205.34            205.62           -0.1   
+ff_cold  0     M2A     8.290   212.08            211.23           +0.4   
+ff_cold  0     M1B     8.290   212.08            211.23           +0.4   
+ff_cold  0     M2B     8.028   205.34            205.62           -0.1   
+ff_cold  0     M1C     4.076   102.79            102.46           +0.3   
+ff_cold  0     M2C     4.076   102.79            102.46           +0.3   
+ff_cold  8     M1A     10.614  267.85            264.01           +1.5   
+ff_cold  8     M2A     11.055  277.77            272.99           +1.7   
+ff_cold  8     M1B     11.055  277.77            272.99           +1.7   
+ff_cold  8     M2B     10.614  267.85            264.01           +1.5   
+ff_cold  8     M1C     5.411   133.83            131.84           +1.5   
+ff_cold  8     M2C     5.411   133.83            131.84           +1.5   
+ff_cold  15    M1A     12.844  316.29            312.28           +1.3   
+ff_cold  15    M2A     13.481  329.42            324.72           +1.4   
+ff_cold  15    M1B     13.481  329.42            324.72           +1.4   
+ff_cold  15    M2B     12.844  316.29            312.28           +1.3   
+ff_cold  15    M1C     6.572   158.08            156.29           +1.1   
+ff_cold  15    M2C     6.572   158.08            156.29           +1.1   
+ff_hot   0     M1A     8.415   160.44            159.35           +0.7   
+ff_hot   0     M2A     8.854   168.98            165.77           +1.9   
+ff_hot   0     M1B     8.854   168.98            165.77           +1.9   
+ff_hot   0     M2B     8.415   160.44            159.35           +0.7   
+ff_hot   0     M1C     4.313   82.04             81.08            +1.2   
+ff_hot   0     M2C     4.313   82.04             81.08            +1.2   
+ff_hot   8     M1A     11.063  209.05            205.24           +1.9   
+ff_hot   8     M2A     11.826  222.01            215.97           +2.8   
+ff_hot   8     M1B     11.826  222.01            215.97           +2.8   
+ff_hot   8     M2B     11.063  209.05            205.24           +1.9   
+ff_hot   8     M1C     5.715   107.03            104.97           +2.0   
+ff_hot   8     M2C     5.715   107.03            104.97           +2.0   
+ff_hot   15    M1A     13.331  246.49            243.16           +1.4   
+ff_hot   15    M2A     14.444  263.83            258.28           +2.1   
+ff_hot   15    M1B     14.444  263.83            258.28           +2.1   
+ff_hot   15    M2B     13.331  246.49            243.16           +1.4   
+ff_hot   15    M1C     6.932   126.52            124.92           +1.3   
+ff_hot   15    M2C     6.932   126.52            124.92           +1.3   
 =======  ====  ======  ======  ================  ===============  =======
 
 Gm against frequency
@@ -143,13 +143,13 @@ Small-signal Gm at tt and CODE 8, from the .ac run with the outputs held and fro
 ============  =================  =================  ==============  ===============  ===============  ============
 frequency Hz  |Gm| ngspice uA/V  phase ngspice deg  rise ngspice %  |Gm| model uA/V  phase model deg  rise model %
 ============  =================  =================  ==============  ===============  ===============  ============
-1e+05         79.78              -0.0               +0.00           78.86            -0.0             +0.00       
-1e+06         79.78              -0.1               +0.00           78.86            -0.1             +0.00       
-3.16e+06      79.79              -0.4               +0.01           78.87            -0.4             +0.01       
-1e+07         79.83              -1.3               +0.06           78.91            -1.4             +0.06       
-2e+07         79.98              -2.7               +0.24           79.04            -2.7             +0.23       
-3.16e+07      80.27              -4.2               +0.61           79.31            -4.3             +0.57       
-1e+08         84.53              -13.2              +5.95           83.30            -13.3            +5.63       
+1e+05         73.28              -0.0               +0.00           72.08            -0.0             +0.00       
+1e+06         73.29              -0.2               +0.00           72.08            -0.2             +0.00       
+3.16e+06      73.29              -0.5               +0.01           72.09            -0.5             +0.01       
+1e+07         73.34              -1.5               +0.07           72.13            -1.5             +0.07       
+2e+07         73.49              -3.1               +0.28           72.28            -3.1             +0.27       
+3.16e+07      73.81              -4.9               +0.71           72.57            -4.9             +0.68       
+1e+08         78.36              -15.0              +6.93           76.88            -15.0            +6.65       
 ============  =================  =================  ==============  ===============  ===============  ============
 
 Fits

@@ -102,19 +102,22 @@ proc laura::ngspice::figures {log} {
 }
 
 # Text of every file that DECK includes, so that a run is repeated when a netlist
-# changes under an unchanged deck. A file that can't be read counts as changed.
-proc laura::ngspice::inputs {deck} {
+# changes under an unchanged deck. A relative path counts from the run's folder,
+# where ngspice reads the deck. A file that can't be read gives an empty result,
+# which never matches a finished run.
+proc laura::ngspice::inputs {deck directory} {
     set text {}
     foreach line [split $deck \n] {
         if {[regexp -nocase {^\.include\s+"?([^"]+?)"?\s*$} $line -> path]} {
+            set path [file join $directory $path]
             if {[catch {open $path} channel]} {
-                return "unreadable $path"
+                return {}
             }
             append text "$path\n" [read $channel]
             close $channel
         }
     }
-    return $text
+    return "inputs\n$text"
 }
 
 # Runs of {deck directory} pairs, JOBS at a time, each in its own tclsh. A run
@@ -135,7 +138,8 @@ proc laura::ngspice::batch {runs jobs} {
             set channel [open $mark]
             set included [read $channel]
             close $channel
-            if {$old eq $deck && $included eq [inputs $deck]} {
+            set now [inputs $deck $directory]
+            if {$old eq $deck && $now ne {} && $included eq $now} {
                 continue
             }
         }
@@ -150,7 +154,7 @@ proc laura::ngspice::batch {runs jobs} {
             set script [list apply {{path deck directory} {
                 lappend ::auto_path $path
                 package require laura
-                set included [laura::ngspice::inputs $deck]
+                set included [laura::ngspice::inputs $deck $directory]
                 laura::ngspice::run $deck $directory
                 set channel [open [file join $directory finished] w]
                 puts -nonewline $channel $included

@@ -196,6 +196,23 @@ test batch-missing-include {a finished run whose included file is gone is run ag
     list [catch {laura::ngspice::batch [list $deck $folder] 1}] [file exists [file join $folder finished]]
 } -result {1 0}
 
+test batch-relative-include {an include path relative to the run's folder is read there} -body {
+    set directory [makeDirectory batch_relative]
+    file mkdir [file join $directory run]
+    set netlist [file join $directory divider.spice]
+    set channel [open $netlist w]
+    puts $channel "r2 a 0 1k"
+    close $channel
+    set deck "batch relative\nr1 a b 1k\nv1 b 0 2\n.include ../divider.spice\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    set folder [file join $directory run]
+    set first [dict get [laura::ngspice::figures [lindex [laura::ngspice::batch [list $deck $folder] 1] 0]] v(a)]
+    set channel [open $netlist w]
+    puts $channel "r2 a 0 3k"
+    close $channel
+    set second [dict get [laura::ngspice::figures [lindex [laura::ngspice::batch [list $deck $folder] 1] 0]] v(a)]
+    list [expr {$first == 1.0}] [expr {$second == 1.5}]
+} -result {1 1}
+
 test batch-failure {a failed run is an error that names its folder, and leaves no finished mark} -body {
     set folder [file join [makeDirectory batch_failure] run]
     list [catch {laura::ngspice::batch [list $good_deck [file join $folder ok] $bad_deck $folder] 2} message] \
