@@ -24,7 +24,7 @@ vvcm vcm 0 0.9
 * moved it by up to 0.45 %.
 .param span={MC_MM_SWITCH > 0 ? 0.6 : 0.8} ramp_time={MC_MM_SWITCH > 0 ? 1.2m : 1.6m}
 .param point_time={code > 0 ? 4u : 2u}
-.csparam sweep_time={ramp_time} sweep_step={point_time}
+.csparam sweep_time={ramp_time} sweep_step={point_time} mismatch_run={MC_MM_SWITCH > 0 ? 1 : 0}
 vramp ramp 0 pwl(0 {-span} {ramp_time} {span})
 vramp_on ramp_on 0 1
 bvid vid 0 v = v(ramp) * v(ramp_on)
@@ -107,12 +107,15 @@ set wr_singlescale
 set wr_vecnames
 wrdata dc_sweep.txt iout itail1 itail2 itail3 itail4 itail5 itail6
 
-* output resistance per side, outputs moved 10 mV apart at a fixed common mode
+* output resistance per side, outputs moved 10 mV apart at a fixed common mode,
+* left out in the mismatch samples, whose rows do not read it
 alter vramp_on dc = 0
-dc vdout 0 0.01 0.01
-let iout = i(vop) - i(von)
-let rout_kohm = -2 * 0.01 / (iout[1] - iout[0]) / 1e3
-echo "rout_kohm = $&rout_kohm"
+if mismatch_run = 0
+  dc vdout 0 0.01 0.01
+  let iout = i(vop) - i(von)
+  let rout_kohm = -2 * 0.01 / (iout[1] - iout[0]) / 1e3
+  echo "rout_kohm = $&rout_kohm"
+end
 
 * outputs freed on the bench resistor
 alter vbench dc = 1
@@ -136,11 +139,13 @@ echo "buffer_drain_V = $&buffer_drain_V"
 echo "replica_error_mV = $&replica_error_mV"
 echo "vr_mV = $&vr_mV"
 
-* EN low with the reference current still on
-alter vhold_on dc = 0
-alter venable dc = 0
-op
-let viref_pd_V = v(iref)
-echo "viref_pd_V = $&viref_pd_V"
+* EN low with the reference current still on, again not in the samples
+if mismatch_run = 0
+  alter vhold_on dc = 0
+  alter venable dc = 0
+  op
+  let viref_pd_V = v(iref)
+  echo "viref_pd_V = $&viref_pd_V"
+end
 .endc
 .end

@@ -38,7 +38,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 0
 alter vbit2 dc = 0
 alter vbit3 dc = 0
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c00 when gain_db=0
 let fu_MHz_c00 = fu_c00 / 1e6
@@ -49,7 +49,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 0
 alter vbit2 dc = 0
 alter vbit3 dc = 0
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c01 when gain_db=0
 let fu_MHz_c01 = fu_c01 / 1e6
@@ -60,7 +60,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 1
 alter vbit2 dc = 0
 alter vbit3 dc = 0
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c02 when gain_db=0
 let fu_MHz_c02 = fu_c02 / 1e6
@@ -71,7 +71,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 1
 alter vbit2 dc = 0
 alter vbit3 dc = 0
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c03 when gain_db=0
 let fu_MHz_c03 = fu_c03 / 1e6
@@ -82,7 +82,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 0
 alter vbit2 dc = 1
 alter vbit3 dc = 0
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c04 when gain_db=0
 let fu_MHz_c04 = fu_c04 / 1e6
@@ -93,7 +93,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 0
 alter vbit2 dc = 1
 alter vbit3 dc = 0
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c05 when gain_db=0
 let fu_MHz_c05 = fu_c05 / 1e6
@@ -104,7 +104,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 1
 alter vbit2 dc = 1
 alter vbit3 dc = 0
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c06 when gain_db=0
 let fu_MHz_c06 = fu_c06 / 1e6
@@ -115,7 +115,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 1
 alter vbit2 dc = 1
 alter vbit3 dc = 0
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c07 when gain_db=0
 let fu_MHz_c07 = fu_c07 / 1e6
@@ -126,7 +126,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 0
 alter vbit2 dc = 0
 alter vbit3 dc = 1
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c08 when gain_db=0
 let fu_MHz_c08 = fu_c08 / 1e6
@@ -137,7 +137,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 0
 alter vbit2 dc = 0
 alter vbit3 dc = 1
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c09 when gain_db=0
 let fu_MHz_c09 = fu_c09 / 1e6
@@ -148,7 +148,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 1
 alter vbit2 dc = 0
 alter vbit3 dc = 1
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c10 when gain_db=0
 let fu_MHz_c10 = fu_c10 / 1e6
@@ -159,7 +159,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 1
 alter vbit2 dc = 0
 alter vbit3 dc = 1
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c11 when gain_db=0
 let fu_MHz_c11 = fu_c11 / 1e6
@@ -170,7 +170,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 0
 alter vbit2 dc = 1
 alter vbit3 dc = 1
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c12 when gain_db=0
 let fu_MHz_c12 = fu_c12 / 1e6
@@ -181,7 +181,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 0
 alter vbit2 dc = 1
 alter vbit3 dc = 1
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c13 when gain_db=0
 let fu_MHz_c13 = fu_c13 / 1e6
@@ -192,7 +192,7 @@ alter vbit0 dc = 0
 alter vbit1 dc = 1
 alter vbit2 dc = 1
 alter vbit3 dc = 1
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c14 when gain_db=0
 let fu_MHz_c14 = fu_c14 / 1e6
@@ -203,7 +203,7 @@ alter vbit0 dc = 1
 alter vbit1 dc = 1
 alter vbit2 dc = 1
 alter vbit3 dc = 1
-ac dec 100 2meg 40meg
+ac dec 40 4meg 25meg
 let gain_db = db((v(outp) - v(outn)) / v(vid))
 meas ac fu_c15 when gain_db=0
 let fu_MHz_c15 = fu_c15 / 1e6

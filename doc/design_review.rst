@@ -4,9 +4,11 @@ Design review findings
 gm_cell is gm_core, a fully differential SKY130 transconductor, with a 1.2 pF
 MIM load on each output. The table below takes every failing case found in
 the plan to its fix and to the test or run that covers it, as the project
-stands after its first hand-set cell. Rows R1 to R12 are the findings of the
+stands after its second hand-set cell. Rows R1 to R12 are the findings of the
 design review of the LAURA plan, and rows C1 to C3 come from a second reading
-of the plan in which nothing was simulated.
+of the plan in which nothing was simulated. Rows R13 to R17 and R20 are
+findings of the reviews of the revised plan that the second cell's bias
+circuit answers (R18 and R19 belong to the sizer).
 
 .. list-table::
    :header-rows: 1
@@ -235,6 +237,79 @@ of the plan in which nothing was simulated.
        common-mode step after enable, in which every node settles within
        0.9 V +- 50 mV. It stands in the reasons of the pending biquad rows
        (gm_cell:spec:biquad_f0_p1 and the five after it).
+   * - R13
+     - The MIM corners and the untrimmed Gm spread need the code to reach
+       +27 % and -19 %, which a square-root law with a linear 4-bit DAC
+       cannot do in steps of 4 % or less.
+     - high
+     - The degeneration follows the tail current (R as 1/I from a replica
+       loop), and the DAC is 24 fixed units plus the code, so the code spans
+       0.75 to 1.22 of the reset current.
+     - The tune bench runs the 16 codes at every corner on the extracted
+       gm_cell, with the rows fu_reach_pct, fu_step_pct and fu_monotonic.
+       @@R13
+   * - R14
+     - A code that moves only VC cannot span the trim without dropping the
+       triode below 0.2 V of overdrive at ss_cold.
+     - high
+     - Rejected. The code stays a tail-current code, and the range and THD
+       rows run at the lowest, reset and highest codes.
+     - The rows linear_range_codes and thd_0p5_codes run at CODE 0 and 15
+       beside the locked rows at the reset code, at every corner. @@R14
+   * - R15
+     - An NMOS buffer on VC has no room under a 1.62 V supply, and the
+       ripple budget needs 6 to 10 uA, not a few.
+     - medium
+     - VC is driven by a PMOS-input flipped voltage follower in its own
+       n-well (4.7 uA), with its input device low-threshold for gate room
+       at ss_cold and its pull-up a PMOS shunt for room at ss_hot.
+     - The dc bench prints the buffer's gate voltage, its drain room, VC and
+       the loop's error at every corner and code, and the thd bench prints
+       the ripple on VC at 2f with the HD3 it predicts. @@R15
+   * - R16
+     - The wake band of 2 % is 50 to 75 uV of output, below what the default
+       RELTOL resolves on a 0.9 V node.
+     - low
+     - The wake deck runs at RELTOL 1e-4 with Gear integration.
+     - The tolerance check was run on the first cell (design note on
+       gm_cell, wake-up) and again on the second: on the extracted cell of
+       059da1d at ss_cold, RELTOL 5e-5 with a 10 ns step gave a worst t_wake
+       of 0.7252 us against 0.7255 us at the bench's settings, 0.3 ns apart
+       (scratch runs of the sign-off deck).
+   * - R17
+     - Larger tails for the offset multiply the gate charge on VBN, and a
+       fixed-time boost cannot land on every code's VBN.
+     - high
+     - The boost is a switched copy of the DAC diode path: four copies of
+       the PMOS mirror into VBN and four copies of the VBN diode on it,
+       while DLY is low.
+     - The wake bench on the schematic, worst over the 16 codes, gives 0.54
+       to 0.90 us with the tails as drawn, 0.69 to 0.94 us at twice their
+       gate area and 0.84 to 1.18 us at four times (scratch runs of the sizes
+       of 059da1d, table in doc/gm_cell.rst). At four times the area the
+       cell wakes as fast with the boost devices taken out (0.92 to 1.10 us
+       at tt, ss_cold and ff_cold), so VBN's charge does not set the wake at
+       these sizes yet. @@R17
+   * - R20
+     - Budgets of -60 dB for the VC and VBN parts of HD3, with the other
+       dynamic part near -57 dB at the lowest code, sum in phase to about
+       -49 dB, and larger tails add source-node capacitance.
+     - medium
+     - VC and VBN parts at or below -66 dB each, the other dynamic part at
+       or below -57 dB, measured again once the tail area is chosen.
+     - ``tclsh study/linearity.tcl --split`` splits HD3 at 0.5 Vpp on the
+       schematic (report in build/study/split/report.txt, work tree of
+       f564b9b). The VC ripple part is -74 dB or lower at every point
+       (-97.8 dB at ss_cold CODE 0), inside its budget. The VBN part is
+       -62.3, -60.8 and -60.2 dB at ss_cold CODE 0, 8 and 15, -68.2 dB at tt
+       CODE 8 and -65.6 dB at ff_cold CODE 0, so it misses -66 dB at
+       ss_cold. The other dynamic part is -61.6 dB at ss_cold CODE 0 and
+       -54.3 dB there with the tails at four times their area, where the
+       static part also moves (-79.0 to -68.3 dB). The parts do not add in
+       phase: at ss_cold CODE 0 the in-phase sum is -55.3 dB against -58.2
+       dB as is, and the worst point is ff_cold CODE 0 (-52.2 dB), where
+       the static part (-51.4 dB) dominates. The VBN budget is open for the
+       sizer.
 
 Not in the table
 ----------------

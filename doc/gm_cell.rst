@@ -2,49 +2,102 @@ gm_core and gm_cell
 ===================
 
 gm_core sums three source-degenerated differential pairs of nfet_01v8. Pairs A
-and B carry 12 uA per input device at CODE 8, and the centre pair C carries
-6 uA. Every input device is four units of 10/1 um (5/1 um for pair C) in a
-common-centroid quad with dummies at the row ends. M2A and M1B sit in the
-isolated p-well PW_SHIFT, and M1A, M2B, M1C and M2C in PW_REF, each well in its
-own deep n-well. gm_cell is gm_core with a 1.2 pF cap_mim_m3_1 load on each
-output.
+and B carry 11.3 uA per input device at the reset code (CODE 8), and the centre
+pair C carries 5.6 uA. Every input device is four units of 10/1 um (5/1 um for
+pair C) in a common-centroid quad with dummies at the row ends. M2A and M1B sit
+in the isolated p-well PW_SHIFT, and M1A, M2B, M1C and M2C in PW_REF, each well
+in its own deep n-well. gm_cell is gm_core with a 1.2 pF cap_mim_m3_1 load on
+each output.
 
 The sizes are set by hand in designs/gm_cell.sizes. The sizer of use case 1
-will replace them.
+will replace them. This page describes the second cell, whose bias circuit
+replaced the first cell's after the review simulations of the first one (see
+the design review).
 
 Bias
 ----
 
-IREF (5 uA) feeds eight diode units. The DAC mirrors them with 8 fixed units
-and bits of 1, 2, 4 and 8 units into a PMOS diode, so the DAC current is
-IREF (8 + CODE) / 8. PMOS units mirror it into the VBN diode (6 uA), the VC
-diode (2 uA) and the shift generator (2 uA). Every tail, the replica sink and
-the CMFB tails are whole numbers of one 10/2 um unit on VBN. Mirror ratios are
-always made of identical units, because the kit's continuous model bins on the
-total width, and two widths of one mirror would fall into different bins.
+IREF (5 uA) feeds 17 diode units. The DAC mirrors them with a fixed bank of
+24 units and bits of 1, 2, 4 and 8 units into a PMOS diode (PBIAS), so the DAC
+current is IREF (24 + CODE) / 17. That is 9.4 uA at the reset code, 0.75 of it
+at CODE 0 and 1.22 of it at CODE 15. PMOS units mirror it into the VBN diode
+(3/5 of it), the VC replica (1/5) and the shift generator (1/5). Every tail, the
+replica sink and the CMFB tails are whole numbers of one 10/2 um unit on VBN.
+Mirror ratios are always made of identical units, because the kit's
+continuous model bins on the total width, and two widths of one mirror would
+fall into different bins.
+
+The code is narrow on purpose. The first cell's DAC ran from 0.5 to 1.44 of
+the reset current (8 + CODE units), and at half the current its degeneration
+devices ran so close to threshold that the linear range collapsed at CODE 0.
+With 24 fixed units the lowest code keeps 0.75 of the reset current, and one
+step of the code moves the current by 4.2 % at CODE 0 and by 2.6 % at CODE 15.
+
+A second, fixed bias comes from IREF alone. MXF mirrors 8 IREF units into the
+PMOS diode PFIX (2.35 uA), whose copies feed the V_R reference, the loop
+amplifier's tail, and the pull-ups of power-down. The VC buffer's sink is a
+16-unit copy of IREF (4.7 uA). These currents do not move with the code.
 
 PW_REF is held at the source of a replica of the centre pair (MIR), so the
 reference devices see no body bias at Vid = 0. PW_SHIFT sits above it by the
-drop of the shift generator's 2 uA across a 0.42/4 um device with its gate on
-EN, about 0.12 V at tt. The shift this gives is only about 20 mV, which agrees
-with the plan's finding that body bias cannot shift a degenerated pair far.
+drop of the shift generator's current across a 0.42/4 um device with its gate
+on EN. The shift this gives is small, which agrees with the plan's finding
+that body bias cannot shift a degenerated pair far.
 
-Degeneration
-------------
+Degeneration and the VC loop
+----------------------------
 
-A triode device joins the two sources of each pair (1.2/4 um for A and B, two
-of them in series for C). Their gates are held at VC, the top of a stack of
-two low-threshold 0.84/4 um diodes that carries 2 uA from the DAC and stands
-on PW_REF. The degeneration devices therefore see a nearly constant gate-source
-voltage of 0.86 to 0.90 V and run at 0.20 to 0.34 V of overdrive over the
-corners, close to the bias at which their triode conductance hardly moves with
-temperature. With a regular-threshold VC diode (and 0.84/4 um degeneration
-devices), the dc bench on the schematic gave Gm of 56.9 to 89.7 uA/V over the
-five corners at CODE 8, a spread wider than the 60 to 90 uA/V window. The
-low-threshold diode brings it to 65 to 80 uA/V. The price is that gm R is no longer constant over the codes:
-Gm falls to about 0.57 of its CODE 8 value at CODE 0, and the degeneration
-devices then run so close to threshold that the linear range collapses (see
-the figures below). Use case 1 must size for CODE 0.
+A triode device joins the two sources of each pair (0.55/2 um for A and B, two
+of them in series for C), a quarter of the first cell's gate area. Their gates
+are held at VC, and a replica loop sets VC so that their conductance follows
+the DAC current. Gm of a well-degenerated pair is about 2 / (n R), so Gm goes
+nearly as the tail current, and the triode overdrive moves only as much as
+the current does.
+
+The replica is two devices of the same size in series from VR_TOP to VR_BOT,
+with VB_REF at their middle. MPV feeds the DAC's 1/5 share (1.9 uA at the reset
+code) into VR_TOP, and MRLD, a VBN copy of the same current, takes it out of
+VR_BOT. The loop holds VR_TOP - VR_BOT at a reference V_R, so the replica's
+conductance is 2 I / V_R. V_R is the gate-voltage difference of a
+regular-threshold diode (MRS, 2/8 um) and two low-threshold followers (MRQ,
+1.7/8 um each) at the same fixed 2.35 uA, about 170 mV. The threshold
+difference of the two device types moves little with temperature, so V_R is
+nearly the same at every corner, and the triode conductance with it.
+
+The middle tap matters. A single replica device with its source at VB_REF
+sees its channel V_R / 2 above the degeneration devices' own, and its average
+conductance then falls short of theirs by a term that follows the mobility. In
+the schematic probes of the design (scratch runs, not kept), that arrangement
+with a reference of two regular-threshold devices spread Gm at the reset code
+from 60 uA/V at ss_hot to 81 uA/V at ss_cold. The middle tap and the
+low-threshold followers bring the spread to 69 to 80 uA/V on the schematic.
+
+The loop amplifier compares VR_TOP with VR_REF, which sits V_R above VR_BOT. Its
+inputs are low-threshold PMOS (MA1, MA2, 4/4 um) on a 2.35 uA tail, because
+VR_TOP and VR_REF sit only about 0.4 V above VSS. Its output BUF_IN drives the
+VC buffer, and an 8/8 um MOS capacitor on BUF_IN sets the loop's dominant pole.
+The buffer is inside the loop, so its offset and its drift over corners are
+corrected along with everything else.
+
+VC buffer
+---------
+
+VC is the output of a PMOS-input flipped voltage follower in its own n-well.
+The input device MFP (pfet_01v8_lvt, 5/1 um) has its source on VC, its gate on
+BUF_IN and its drain on BUF_FB, where MFS sinks 4.7 uA. BUF_FB drives MF2, a
+4/1 um PMOS from VDD into VC, and a 4/4 um MOS capacitor on BUF_FB compensates
+the follower's own loop. The follower's current is that of MFS alone.
+
+The triode devices pump a current at twice the signal frequency into their
+gates, and the buffer keeps VC low-impedance at that frequency, so the ripple
+on VC stays near 0.1 mV (the first cell's VC rippled by 2 to 7 mV). The pull-up
+is a PMOS shunt rather than a current source, because VC must reach 1.58 V at
+ss_hot and CODE 15 on a 1.62 V supply, where a current source from VDD ran out
+of room. The input device is low-threshold so that BUF_IN keeps room above
+VSS at ss_cold and the lowest code. The room that is left is printed by the
+dc bench at every corner and code (buffer_gate_V, the voltage of BUF_IN, and
+buffer_drain_V, the drop from VC to BUF_FB), together with the loop's error
+(replica_error_mV, VR_TOP - VR_REF) and V_R itself (vr_mV).
 
 CMFB and power-down
 -------------------
@@ -57,10 +110,70 @@ every code.
 
 With EN low, IREF is steered into a diode-connected dummy, the DAC's diode gate
 is pulled to VSS and disconnected from IREF, VBN, VC and both well biases are
-pulled to VSS, and PBIAS, CMX and CMY are pulled to VDD. The replica follower
-MIR has its drain on VDD through a 1/0.15 um PMOS switch (MIRS, gate on ENB),
-which opens in power-down. When EN rises, a PMOS pair feeds VBN until a 8/8 um
-MOS capacitor, charged through a 0.42/8 um PMOS, turns it off.
+pulled to VSS, and PBIAS, PFIX, CMX and CMY are pulled to VDD. The replica
+follower MIR has its drain on VDD through a 1/0.15 um PMOS switch (MIRS, gate on
+ENB), which opens in power-down. The buffer's nodes are pulled up, not down:
+BUF_FB to VDD turns MF2 off, and BUF_IN and VR_REF to VDD turn off MFP and the
+amplifier's inputs. With BUF_IN pulled down instead, MFP conducted from the
+pulled-up BUF_FB into VC, and the cell drew 57 uA in sleep on the schematic
+at tt. With only BUF_IN pulled up, the same current found a path through the
+amplifier's inputs (12 uA).
+
+VBN boost
+---------
+
+When EN rises, VBN must charge the gates of every tail from the DAC current,
+which is smallest at CODE 0. A 8/8 um MOS capacitor, charged through a
+0.42/8 um PMOS, holds DLY low for a fixed time after EN rises. While it is low,
+MBP, four copies of MPN (12 PMOS units), feeds VBN through two switches, and
+MBND, four copies of the VBN diode, is switched onto VBN by MBSW (gate DLYB,
+the inverted DLY). VBN is then charged by five times the current into five
+times the diode, so it heads for each code's own voltage rather than for a
+fixed level.
+
+At today's tail size the boost buys little. The wake bench on the schematic,
+worst over the 16 codes, gives these figures in us (scratch runs of commit
+059da1d's sizes, with tail_a, tail_c, vbn_diode, replica_sink, cmfb_tail,
+boost_diode and replica_return scaled in w and l alike):
+
+.. list-table::
+   :header-rows: 1
+
+   * - tails
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - as drawn
+     - 0.71
+     - 0.63
+     - 0.90
+     - 0.54
+     - 0.64
+   * - twice the gate area
+     - 0.77
+     - 0.80
+     - 0.94
+     - 0.69
+     - 0.70
+   * - four times the gate area
+     - 0.96
+     - 1.18
+     - 1.06
+     - 1.07
+     - 0.84
+   * - four times, boost devices taken out
+     - 1.07
+     - 1.10
+     - (not run)
+     - 0.92
+     - (not run)
+
+With four times the tail area the cell still wakes in under 1.2 us, but it
+does so with or without the boost, so VBN's charge is not what sets the wake
+at these sizes. The worst codes move between CODE 0 and CODE 15 from corner to
+corner. The boost stays for the larger tails that the offset study may ask for.
 
 Figures
 -------
@@ -574,7 +687,7 @@ spec cannot disagree.
 
 The tune bench (benches/tune.sp) drives a differential AC input of 1 V around
 0.9 V into the cell with its own MIM loads and nothing else on the outputs. One
-deck runs an .ac sweep from 2 to 40 MHz at each of the 16 codes and reads fu
+deck runs an .ac sweep from 4 to 25 MHz (40 points a decade) at each of the 16 codes and reads fu
 where |V(OUTP) - V(OUTN)| falls through |Vid|. The operating point needs no
 resistor across the outputs, because the cell's own output resistance holds it.
 A 10 MOhm resistor would move fu by 0.006 %. laura/tunepost.tcl gives the
@@ -692,32 +805,32 @@ the schematic at every corner and at codes 0, 8 and 15, with and without the
 shift, and an .ac run at tt and CODE 8, 36 ngspice runs in build/prediction. The
 model is fed the bias of each operating point (tail currents, VC and the two
 well voltages) and predicts the rest. It writes doc/prediction.rst, which holds
-every table with the runs that made it. The figures below come from ``laura report`` on commit d7c7b9e.
+every table with the runs that made it. The figures below come from ``laura
+report`` on commit 2ea83b5, the second cell.
 
 At every corner and code, sqrt(2 I K) of each input device at its own current
-lies within 1.0 to 4.6 % of ngspice's gm, and the cell's Gm(0) within 2.9 % of the
-dc bench (the model reads low at every point but ff_hot CODE 15). The
-prediction test (tests/prediction.test) holds both to 20 % at all five corners
-and the three codes. The test patch that drops the factor 2 under the square
-root moves every device gm by 26.7 to 29.0 % and fails the test. It does not move
-the cell's Gm(0) at all, because the large-signal solve works on the current
-law and never calls sqrt(2 I K). The small-signal model does call it, so the
-patch also fails the comparison against the .ac run.
+lies within 0.0 to 4.0 % of ngspice's gm, and the cell's Gm(0) within 0.3 to
+2.2 % of the dc bench (the model reads low at every point). The prediction test
+(tests/prediction.test) holds both to 20 % at all five corners and the three
+codes. The test patch that drops the factor 2 under the square root moved
+every device gm by 26.7 to 29.0 % on the first cell and fails the test. It does
+not move the cell's Gm(0) at all, because the large-signal solve works on the
+current law and never calls sqrt(2 I K). The small-signal model does call it,
+so the patch also fails the comparison against the .ac run.
 
 The model predicts the shape of the Gm curve less well. Within +-0.25 V it stays
-within 1.5 to 6.3 % of the bench's curve at CODE 8 and CODE 15, but at CODE 0 it
-is up to 18 % off. There the bench's Gm rises by 6 to 10 % towards
-Vid = +-0.2 V, because the degeneration devices run close to threshold, where
-their conductance grows faster with the falling source than the square law
-allows. The model's curve is flat there, so it gives 0.46 to 0.59 Vpp where the
-bench gives 0.14 to 0.21 Vpp at the corners other than ss_hot. At CODE 8 and 15
-the model's range is short by up to 0.28 Vpp (ss_cold and ss_hot at CODE 15). The sizer
-will therefore use the model to start and correct its targets from simulated
+within 0.6 to 8.4 % of the bench's curve, worst at CODE 0 and at ff_cold. Its
+range is short by up to 0.24 Vpp at the cold corners (ff_cold CODE 0: 0.530
+against 0.768 Vpp) and long by up to 0.17 Vpp at ss_hot CODE 15. On the first
+cell the model missed the swelling of the curve at CODE 0, where the
+degeneration devices ran close to threshold, and read 0.46 to 0.59 Vpp where
+the bench gave 0.14 to 0.21 Vpp. The second cell no longer runs there. The
+sizer will use the model to start and correct its targets from simulated
 curves, as the plan has it.
 
 Without the shift (the shifted-well inputs moved to VB_REF in a copy of the
-netlist) the bench's range changes by at most 0.035 Vpp, and the model's by at
-most 0.04 Vpp. This agrees with the plan's finding that a shift of about 20 mV does
+netlist) the bench's range changes by at most 0.024 Vpp, and the model's by at
+most 0.005 Vpp. This agrees with the plan's finding that a shift of about 20 mV does
 nothing for pairs this heavily degenerated.
 
 The source nodes give the model Gm against frequency. From the operating point
@@ -726,10 +839,10 @@ source, its source junction, the tail's drain and the triode device's two ends,
 and solves the two source nodes of each pair at each frequency. ngspice's cdg
 leaves out the gate-drain overlap, which BSIM4 reports on its own as cgdo, so
 the model adds it back. At tt and CODE 8 the .ac run gives a Gm that rises by
-0.11 % at 10 MHz, 1.1 % at 31.6 MHz and 10.5 % at 100 MHz, with a phase of
--0.6, -2.0 and -7.2 degrees. The model gives 0.10 %, 0.98 % and 9.5 %, and -0.7,
--2.2 and -7.4 degrees. The source-node pole therefore moves Gm by only 0.1 % at
-the signal frequency and 0.4 % at twice it, which supports the linearity
-study's finding that the 10 MHz distortion comes from the ripple of VC rather
+0.07 % at 10 MHz, 0.71 % at 31.6 MHz and 6.9 % at 100 MHz, with a phase of
+-1.5, -4.9 and -15.0 degrees. The model gives 0.07 %, 0.68 % and 6.7 %, and the
+same phases to 0.1 degree. The source-node pole therefore moves Gm by under
+0.1 % at the signal frequency and 0.3 % at twice it, so the 10 MHz distortion
+of the first cell came from the ripple of VC rather
 than from the source nodes. The test compares the rise and the phase at
 100 MHz with the .ac run, within 2 points and 2 degrees.

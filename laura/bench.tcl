@@ -72,7 +72,7 @@ proc laura::bench::dc {sizes source} {
 * moved it by up to 0.45 %.
 .param span={MC_MM_SWITCH > 0 ? 0.6 : 0.8} ramp_time={MC_MM_SWITCH > 0 ? 1.2m : 1.6m}
 .param point_time={code > 0 ? 4u : 2u}
-.csparam sweep_time={ramp_time} sweep_step={point_time}
+.csparam sweep_time={ramp_time} sweep_step={point_time} mismatch_run={MC_MM_SWITCH > 0 ? 1 : 0}
 vramp ramp 0 pwl(0 {-span} {ramp_time} {span})
 vramp_on ramp_on 0 1
 bvid vid 0 v = v(ramp) * v(ramp_on)
@@ -127,12 +127,15 @@ set wr_singlescale
 set wr_vecnames
 wrdata dc_sweep.txt iout itail1 itail2 itail3 itail4 itail5 itail6
 
-* output resistance per side, outputs moved 10 mV apart at a fixed common mode
+* output resistance per side, outputs moved 10 mV apart at a fixed common mode,
+* left out in the mismatch samples, whose rows do not read it
 alter vramp_on dc = 0
-dc vdout 0 0.01 0.01
-let iout = i(vop) - i(von)
-let rout_kohm = -2 * 0.01 / (iout[1] - iout[0]) / 1e3
-echo "rout_kohm = $&rout_kohm"
+if mismatch_run = 0
+  dc vdout 0 0.01 0.01
+  let iout = i(vop) - i(von)
+  let rout_kohm = -2 * 0.01 / (iout[1] - iout[0]) / 1e3
+  echo "rout_kohm = $&rout_kohm"
+end
 
 * outputs freed on the bench resistor
 alter vbench dc = 1
@@ -156,12 +159,14 @@ echo "buffer_drain_V = $&buffer_drain_V"
 echo "replica_error_mV = $&replica_error_mV"
 echo "vr_mV = $&vr_mV"
 
-* EN low with the reference current still on
-alter vhold_on dc = 0
-alter venable dc = 0
-op
-let viref_pd_V = v(iref)
-echo "viref_pd_V = $&viref_pd_V"
+* EN low with the reference current still on, again not in the samples
+if mismatch_run = 0
+  alter vhold_on dc = 0
+  alter venable dc = 0
+  op
+  let viref_pd_V = v(iref)
+  echo "viref_pd_V = $&viref_pd_V"
+end
 .endc
 .end
 }]
@@ -591,8 +596,10 @@ echo "vod_at_wake_V = $&vod_at_wake_V"
 }
 
 # Tuning bench: the unity-gain frequency fu of the integrator, where |V(OUTP) - V(OUTN)|
-# equals |Vid|, at each code in turn. At 100 points a decade the crossing lies within
-# 0.01 % of that of a 1000-point sweep, against 0.14 % at 20 points. No resistor is
+# equals |Vid|, at each code in turn. At 40 points a decade from 4 to 25 MHz the
+# crossing lies within 0.04 % of that of 100 points a decade over 2 to 40 MHz (every
+# code at tt, ss_hot and ff_cold on the schematic), and 100 points lie within 0.01 %
+# of a 1000-point sweep. fu spans 6.7 to 12 MHz over the corners. No resistor is
 # placed across the outputs, because the operating point converges on the cell's own
 # output resistance. A 10 MOhm resistor there moved fu by 0.006 % at tt. Each fu is
 # printed and also written to tune_fu.txt for the post-processing. A failed measure
@@ -610,7 +617,7 @@ proc laura::bench::tune {sizes source {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
         for {set bit 0} {$bit < 4} {incr bit} {
             lappend runs "alter vbit$bit dc = [expr {($code >> $bit) & 1}]"
         }
-        lappend runs "ac dec 100 2meg 40meg" \
+        lappend runs "ac dec 40 4meg 25meg" \
             "let gain_db = db((v(outp) - v(outn)) / v(vid))" \
             "meas ac $hertz when gain_db=0" \
             "let $name = $hertz / 1e6" \

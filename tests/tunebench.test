@@ -170,7 +170,7 @@ test tune-deck-codes {the deck sets the four bits of every code in turn} -body {
             {^alter vbit0 dc = (.)\nalter vbit1 dc = (.)\nalter vbit2 dc = (.)\nalter vbit3 dc = (.)$} $deck] {
         lappend codes [expr {$b0 + 2 * $b1 + 4 * $b2 + 8 * $b3}]
     }
-    list $codes [regexp -all -line {^ac dec 100 2meg 40meg$} $deck] \
+    list $codes [regexp -all -line {^ac dec 40 4meg 25meg$} $deck] \
         [regexp -all -line {^echo "fu_MHz_c[0-9]{2} = \$&fu_MHz_c[0-9]{2}" >>? tune_fu.txt$} $deck]
 } -result {{0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 16 16}
 

@@ -40,10 +40,10 @@ Every figure of a run lands in build/signoff/gm_cell/spec/values.csv, and the ta
 | VCM | in | common-mode reference, 0.9 V |
 | IREF | in | 5 uA reference current sunk by the cell |
 | EN | in | high = on, low = power-down |
-| CODE[3:0] | in | tail-current code; the Gm centre is specified at CODE 8 |
+| CODE[3:0] | in | tail-current code, tail current as 24 + CODE units; the Gm centre is specified at the reset code, 8 |
 | VDD, VSS | supply | 1.8 V, 0 V |
 
-CODE is a plain input. No register holds it yet, so the user drives it, and the dc bench sets CODE 8 unless a row asks for another code.
+CODE is a plain input. No register holds it yet, so the user drives it, and every bench runs at the reset code (reset_code in designs/gm_cell.sizes, 8) unless a row asks for another code. The code spans 0.75 to 1.22 of the reset current.
 
 IREF must always have a DC path: with EN low the cell steers it into a dummy diode. The sleep state we design for also turns off the bias block's IREF mirror, which is enabled on the same edge as EN. The pd and wake benches keep that order, so that one sleep state meets both the power-down and the wake-up rows, and the enable sequencer, which is not written yet, must keep it too. VCM stays at 0.9 V while the cell sleeps.
 
