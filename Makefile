@@ -34,11 +34,11 @@ build: pdk netlist benches layout
 signoff: build
 	signoff run signoff/gm_cell.toml -j $(JOBS)
 
-# What CI leaves out: IM3 beyond tt, THD under mismatch and the linearity study.
+# What CI leaves out: IM3, THD under mismatch and the linearity study.
 # Every step runs, and the target fails at the end if any step failed or missed a row.
 characterise: build
 	status=0; \
-	signoff sim signoff/gm_cell.toml im3 --corner ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS) \
+	signoff sim signoff/gm_cell.toml im3 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS) \
 		--out build/characterise/im3 || status=1; \
 	signoff sim signoff/characterise.toml thd --corner tt --samples 40 -j $(JOBS) \
 		--out build/characterise/thd_mismatch || status=1; \

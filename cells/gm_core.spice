@@ -76,7 +76,7 @@ XMQS VR_REF NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
 XMXF PFIX NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
 XMAN1 AMP_M AMP_M VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 XMAN2 BUF_IN AMP_M VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
-XMCD VSS BUF_IN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1
+XMCD VSS BUF_IN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1
 XMFS BUF_FB NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
 XMCY VSS BUF_FB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1
 XMIREF_1 IREF NIREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
