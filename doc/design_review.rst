@@ -247,7 +247,12 @@ circuit answers (R18 and R19 belong to the sizer).
        0.75 to 1.22 of the reset current.
      - The tune bench runs the 16 codes at every corner on the extracted
        gm_cell, with the rows fu_reach_pct, fu_step_pct and fu_monotonic.
-       @@R13
+       On the extracted cell of c48702f (scratch runs of the sign-off
+       deck) fu rises at every step at every corner, and the largest step is
+       3.50 to 3.94 % except at ss_hot, where it is 4.006 %. Some code lies
+       within 2 % of 9.81 MHz at tt, ff_cold and ff_hot, but CODE 15 is 3.95 %
+       short at ss_cold and 14.2 % short at ss_hot. Both misses are pending
+       with their figures (doc/gm_cell.rst, tuning).
    * - R14
      - A code that moves only VC cannot span the trim without dropping the
        triode below 0.2 V of overdrive at ss_cold.
@@ -255,7 +260,13 @@ circuit answers (R18 and R19 belong to the sizer).
      - Rejected. The code stays a tail-current code, and the range and THD
        rows run at the lowest, reset and highest codes.
      - The rows linear_range_codes and thd_0p5_codes run at CODE 0 and 15
-       beside the locked rows at the reset code, at every corner. @@R14
+       beside the locked rows at the reset code, at every corner.
+       On the extracted cell (CI run of f564b9b, whose DC bias is that of
+       c48702f) the range is 0.627 to 0.825 Vpp over the corners and the
+       three codes, so linear_range_codes is met. THD at 0.5 Vpp still
+       misses -50 dB at the cold corners, worst at ss_cold CODE 0 (-43.3 dB
+       in that run, before the loop capacitor was doubled), and stays pending
+       as gm_cell:spec:thd_0p5 and thd_0p5_codes.
    * - R15
      - An NMOS buffer on VC has no room under a 1.62 V supply, and the
        ripple budget needs 6 to 10 uA, not a few.
@@ -265,7 +276,14 @@ circuit answers (R18 and R19 belong to the sizer).
        at ss_cold and its pull-up a PMOS shunt for room at ss_hot.
      - The dc bench prints the buffer's gate voltage, its drain room, VC and
        the loop's error at every corner and code, and the thd bench prints
-       the ripple on VC at 2f with the HD3 it predicts. @@R15
+       the ripple on VC at 2f with the HD3 it predicts.
+       On the extracted cell (CI run of f564b9b) BUF_IN sits at 0.246 V at
+       ss_cold CODE 0, its lowest, and at 0.903 V at ss_hot CODE 15, where VC
+       is 1.561 V on the 1.62 V supply and the loop's error rises to 5.8 mV
+       of its 172 mV reference (5.6 mV at ff_hot CODE 15). The input device
+       keeps 0.38 to 1.34 V between VC and BUF_FB. The ripple on VC at 2f is
+       0.009 to 0.073 mV over the corners and codes (2 to 6 mV on the first
+       cell), and the HD3 it predicts is -82.7 dB or lower.
    * - R16
      - The wake band of 2 % is 50 to 75 uV of output, below what the default
        RELTOL resolves on a 0.9 V node.
@@ -289,7 +307,7 @@ circuit answers (R18 and R19 belong to the sizer).
        of 059da1d, table in doc/gm_cell.rst). At four times the area the
        cell wakes as fast with the boost devices taken out (0.92 to 1.10 us
        at tt, ss_cold and ff_cold), so VBN's charge does not set the wake at
-       these sizes yet. @@R17
+       these sizes yet.
    * - R20
      - Budgets of -60 dB for the VC and VBN parts of HD3, with the other
        dynamic part near -57 dB at the lowest code, sum in phase to about

@@ -75,7 +75,11 @@ low-threshold followers bring the spread to 69 to 80 uA/V on the schematic.
 The loop amplifier compares VR_TOP with VR_REF, which sits V_R above VR_BOT. Its
 inputs are low-threshold PMOS (MA1, MA2, 4/4 um) on a 2.35 uA tail, because
 VR_TOP and VR_REF sit only about 0.4 V above VSS. Its output BUF_IN drives the
-VC buffer, and an 8/8 um MOS capacitor on BUF_IN sets the loop's dominant pole.
+VC buffer, and a 16/8 um MOS capacitor on BUF_IN sets the loop's dominant pole.
+With 8/8 um the loop answered at the signal frequency, and on the extracted cell
+HD2 at 0.5 Vpp and ff_cold came to -46.9 dB. The doubled capacitor took it to
+-52.6 dB (scratch runs of the sign-off deck) and the wake at ss_hot from 0.93
+to 1.53 us.
 The buffer is inside the loop, so its offset and its drift over corners are
 corrected along with everything else.
 
@@ -507,15 +511,15 @@ The IM3 figures beyond tt come from ``make characterise`` on the work tree of
 commit fbb514f (build/characterise/im3), before the replica switch was added.
 That cell gave the same IM3 at tt, and sine figures within 0.1 dB of those
 above (CI run of 7e52d1f).
-THD at 0.5 Vpp meets -50 dB at the hot corners at CODE 8, at tt and the hot
-corners at CODE 15, and nowhere at CODE 0. The worst figure is -36.9 dB at
+On the first cell, THD at 0.5 Vpp met -50 dB at the hot corners at CODE 8, at tt
+and the hot corners at CODE 15, and nowhere at CODE 0. The worst figure was -36.9 dB at
 ff_cold and CODE 0. Across corners and
-codes the figure follows the ripple of VC at twice the signal frequency, which
-is largest at the cold corners and at CODE 0, where the VC branch carries half
+codes the figure followed the ripple of VC at twice the signal frequency, which
+was largest at the cold corners and at CODE 0, where the VC branch carried half
 its CODE 8 current. The design note on linearity traces the distortion to that
-ripple.
+ripple, which the second cell's VC buffer takes down by about 40 dB.
 
-Over 40 fixed-seed mismatch samples at tt and CODE 8 (``make characterise``,
+On the first cell, over 40 fixed-seed mismatch samples at tt and CODE 8 (``make characterise``,
 signoff/characterise.toml, build/characterise/thd_mismatch), thd_0p5_db lies
 between -48.1 and -46.7 dB with a standard deviation of 0.38 dB, against
 -47.3 dB without mismatch, and vc_2f_0p5_mV between 2.17 and 2.61 mV. HD2,
@@ -694,9 +698,10 @@ A 10 MOhm resistor would move fu by 0.006 %. laura/tunepost.tcl gives the
 largest step between neighbouring codes against the lower code (a fall counts
 by its size), whether every step rises, and the distance of the nearest code
 from the nominal. A code without a value stops the post-processing, and no
-figure is printed. The deck takes about 2 s at one corner under sign-off.
+figure is printed. The deck takes about 2 s at one corner on the schematic and
+about 2 minutes on the extracted cell.
 
-At CODE 8 and tt, the dc bench's Gm of 73.24 uA/V on the MIM alone (1.2054 pF
+On the first cell's schematic at CODE 8 and tt, the dc bench's Gm of 73.24 uA/V on the MIM alone (1.2054 pF
 from the kit's model) would give 9.670 MHz, while the bench reads 9.188 MHz,
 4.99 % lower. The core's own devices add 64 fF at each output,
 and with the whole 1.2696 pF, read from an .ac run with the outputs driven,
@@ -705,11 +710,17 @@ that the thd bench's fundamental gives against the dc bench's 73.3 uA/V
 (tests/tunebench.test). The tests run ngspice without sign-off's
 ``ngbehavior=hsa``, under which the same deck reads fu 0.2 % higher (9.207 MHz).
 
-The figures below are from ``signoff sim signoff/gm_cell.toml tune --schematic``
-at every corner, on the schematic of commit 92798d8. The DAC adds one unit to
-8 fixed ones at each step, so the first steps are the largest, and fu spreads
-from 7.33 MHz (ss_hot) to 11.33 MHz (ff_cold) at CODE 8. ss_hot runs out of
-code, and at ff_cold the nominal falls between two codes 6.7 % apart.
+The figures below are from the tune deck of sign-off on the extracted cell of
+commit c48702f at every corner (scratch runs of the sign-off deck, which the CI
+run of that commit repeats). One step adds one unit to 24 fixed ones, so the
+steps run from about 3.5 to 4.0 % at CODE 0 down to about 2.5 % at CODE 15.
+fu at the reset code spreads from 7.02 MHz (ss_hot) to 9.95 MHz (ff_cold). At tt
+it is 18 % below Gm(0) / (2 pi x 1.2 pF) with the dc bench's Gm(0) of 75.8 uA/V,
+because the device and wiring capacitance on the outputs adds to the MIM and Gm
+rolls off a little at 8 MHz, so every corner sits low, and ss_hot and ss_cold
+run out of code. Raising the
+current for ss_hot would run VC into the supply there at CODE 15, so the
+choice of F, the reset code and the triode overdrive is left to the sizer.
 
 .. list-table::
    :header-rows: 1
@@ -721,42 +732,54 @@ code, and at ff_cold the nominal falls between two codes 6.7 % apart.
      - ff_cold
      - ff_hot
    * - fu at CODE 0 (MHz)
-     - 5.229
-     - 4.704
-     - 4.416
-     - 5.936
-     - 5.675
+     - 6.32
+     - 6.12
+     - 5.34
+     - 7.75
+     - 6.72
+   * - fu at CODE 4 (MHz)
+     - 7.29
+     - 7.00
+     - 6.18
+     - 8.84
+     - 7.76
    * - fu at CODE 8 (MHz)
-     - 9.207
-     - 8.611
-     - 7.332
-     - 11.328
-     - 9.825
+     - 8.27
+     - 7.88
+     - 7.02
+     - 9.95
+     - 8.76
+   * - fu at CODE 12 (MHz)
+     - 9.24
+     - 8.76
+     - 7.83
+     - 11.06
+     - 9.68
    * - fu at CODE 15 (MHz)
-     - 11.861
-     - 11.245
-     - 8.907
-     - 15.084
-     - 12.578
+     - 9.96
+     - 9.43
+     - 8.42
+     - 11.89
+     - 10.27
    * - fu_reach_pct (at most 2)
-     - 1.96
-     - 0.08
-     - 9.25
-     - 3.09
-     - 0.11
+     - 0.96
+     - 3.95
+     - 14.18
+     - 1.35
+     - 0.70
    * - nearest code
-     - 9
-     - 11
+     - 14
      - 15
-     - 6
+     - 15
      - 8
+     - 13
    * - fu_step_pct (at most 4)
-     - 11.11
-     - 11.96
-     - 10.03
-     - 12.86
-     - 10.73
-   * - fu_monotonic (at least 1)
+     - 3.88
+     - 3.53
+     - 4.01
+     - 3.50
+     - 3.94
+   * - fu_monotonic
      - 1
      - 1
      - 1

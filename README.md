@@ -23,13 +23,13 @@ The cell is changed by editing designs/gm_cell.sizes, a dict of device groups (w
 
 The project needs the machine's `signoff` command, which judges DRC, LVS, RC extraction and every row of the specification on the extracted cells. `make` runs `signoff run signoff/gm_cell.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with the measured figure in the reason, and the cell is not yet released. Such a run exits 0, so read the last line, not the exit status.
 
-signoff/gm_cell.toml includes signoff/gm_cell.limits.toml, an exact copy of the locked limits, and adds the two cells, the benches and the project's own rows. The dc bench measures Gm, the range, the supply current and the output common mode. The thd bench drives a 10 MHz sine into the cell's own MIM loads and gives THD and HD3 of the output current at 0.5 and 0.8 Vpp, and the im3 bench gives the third-order products of two tones at 10 and 10.1 MHz. The pd bench measures the sleep current, the wake bench times the wake-up from sleep at all 16 codes, the rewake bench wakes the cell after a sleep entered during a 0.8 Vpp sine, and the tune bench reads the integrator's unity-gain frequency at all 16 codes. The dc bench also runs 40 fixed-seed mismatch samples at tt for Gm, the range, the offset and the output common mode. The benches are described in doc/gm_cell.rst. The lock check compares that copy with ../shared/lock, so it needs the shared folder beside the clone. Without it the check is N/A.
+signoff/gm_cell.toml includes signoff/gm_cell.limits.toml, an exact copy of the locked limits, and adds the two cells, the benches and the project's own rows. The dc bench measures Gm, the range, the supply current and the output common mode. The thd bench drives a 10 MHz sine into the cell's own MIM loads and gives THD and HD3 of the output current at 0.5 and 0.8 Vpp, and the im3 bench, which `make characterise` runs, gives the third-order products of two tones at 10 and 10.1 MHz. The pd bench measures the sleep current, the wake bench times the wake-up from sleep at all 16 codes, the rewake bench wakes the cell after a sleep entered during a 0.8 Vpp sine, and the tune bench reads the integrator's unity-gain frequency at all 16 codes. The dc bench also runs 40 fixed-seed mismatch samples at tt for Gm, the range, the offset and the output common mode. The benches are described in doc/gm_cell.rst. The lock check compares that copy with ../shared/lock, so it needs the shared folder beside the clone. Without it the check is N/A.
 
 Every figure of a run lands in build/signoff/gm_cell/spec/values.csv, and the table of rows against limits in build/signoff/gm_cell/spec/table.md. One bench can be rerun on its own, for example at one corner and two codes:
 
     signoff sim signoff/gm_cell.toml dc --corner ss_cold --samples 0 --at code=0,15
 
-`make characterise` runs what CI leaves out: the im3 bench at the four corners beyond tt (build/characterise/im3), the thd bench over 40 fixed-seed mismatch samples at tt (signoff/characterise.toml, build/characterise/thd_mismatch) and the linearity study (study/linearity.tcl, report in build/study/linearity/report.txt), whose findings are in doc/linearity.rst. It takes about an hour with six jobs at a time (`make characterise JOBS=6`): 12 minutes for the two-tone runs, 21 for the 43 sine runs at tt and about 20 for the study. Every step runs, and the target exits nonzero when a step failed or missed a row, as the THD rows do now.
+`make characterise` runs what CI leaves out: the im3 bench at all five corners (build/characterise/im3), the thd bench over 40 fixed-seed mismatch samples at tt (signoff/characterise.toml, build/characterise/thd_mismatch) and the linearity study (study/linearity.tcl, report in build/study/linearity/report.txt), whose findings are in doc/linearity.rst. It takes about an hour with six jobs at a time (`make characterise JOBS=6`): 12 minutes for the two-tone runs, 21 for the 43 sine runs at tt and about 20 for the study. Every step runs, and the target exits nonzero when a step failed or missed a row, as the THD rows do now.
 
 ## Cell
 
