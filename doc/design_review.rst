@@ -193,6 +193,16 @@ circuit answers (R18 and R19 belong to the sizer).
        wake benches, with the im3 row listed first and the test files run
        side by side. ``.ci/run`` then took 2151 s on two cores with nothing
        else running (clean clone of 9335e64), 21 minutes under the budget.
+       The second cell's bias circuit made every simulation of the extracted
+       cell about 3.5 times as slow at first, because its new nets crossed
+       the whole trunk bundle and the coupling capacitors filled the matrix
+       (2648 equations, 51.7k fill-ins against 29.8k). Regions of their own
+       for the loop, the buffer and the DAC brought a sine run at ss_cold
+       CODE 0 from 240 s to 109 s, the two-tone run moved to make
+       characterise, the tune deck went to 40 points a decade and the
+       mismatch samples dropped their rout and power-down points. Even so,
+       ``.ci/run`` of c48702f pinned to two cores was still running after
+       56 minutes, so the budget is not met yet.
    * - C1
      - At CODE 0 the range falls to about 0.71 of its CODE 8 value and HD3
        at 0.5 Vpp rises by about 6 dB, yet only wake-up is run over the
