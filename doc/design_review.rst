@@ -202,7 +202,7 @@ circuit answers (R18 and R19 belong to the sizer).
        characterise, the tune deck went to 40 points a decade and the
        mismatch samples dropped their rout and power-down points. Even so,
        ``.ci/run`` of c48702f pinned to two cores was still running after
-       56 minutes, so the budget is not met yet.
+       61 minutes, so the budget is not met yet.
    * - C1
      - At CODE 0 the range falls to about 0.71 of its CODE 8 value and HD3
        at 0.5 Vpp rises by about 6 dB, yet only wake-up is run over the
