@@ -201,8 +201,13 @@ circuit answers (R18 and R19 belong to the sizer).
        CODE 0 from 240 s to 109 s, the two-tone run moved to make
        characterise, the tune deck went to 40 points a decade and the
        mismatch samples dropped their rout and power-down points. Even so,
-       ``.ci/run`` of c48702f pinned to two cores was still running after
-       61 minutes, so the budget is not met yet.
+       ``.ci/run`` of c48702f pinned to two cores of this workstation was
+       still running after 61 minutes, but the project's CI run of d035a56,
+       the same cell, took 1787 s, 30 minutes, of which the sign-off's
+       simulations took 1144 s, so the budget holds on the project's CI
+       machine with half of it to spare. Pinned runs on this workstation have
+       been slower than the project's CI before (2151 s for 9335e64 here,
+       1397 s for 9e5c74e there).
    * - C1
      - At CODE 0 the range falls to about 0.71 of its CODE 8 value and HD3
        at 0.5 Vpp rises by about 6 dB, yet only wake-up is run over the
@@ -257,12 +262,13 @@ circuit answers (R18 and R19 belong to the sizer).
        0.75 to 1.22 of the reset current.
      - The tune bench runs the 16 codes at every corner on the extracted
        gm_cell, with the rows fu_reach_pct, fu_step_pct and fu_monotonic.
-       On the extracted cell of c48702f (scratch runs of the sign-off
-       deck) fu rises at every step at every corner, and the largest step is
-       3.50 to 3.94 % except at ss_hot, where it is 4.006 %. Some code lies
-       within 2 % of 9.81 MHz at tt, ff_cold and ff_hot, but CODE 15 is 3.95 %
-       short at ss_cold and 14.2 % short at ss_hot. Both misses are pending
-       with their figures (doc/gm_cell.rst, tuning).
+       On the extracted cell (CI run of d035a56) fu rises at every step at
+       every corner, and the largest step is 3.48 to 3.96 %, so fu_step_pct
+       is met. Some code lies within 2 % of 9.81 MHz at tt, ff_cold and
+       ff_hot, but CODE 15 is 4.43 % short at ss_cold and 15.5 % short at
+       ss_hot, which stays pending with its figures (doc/gm_cell.rst,
+       tuning). The scratch runs of c48702f had read 4.006 % at ss_hot on a
+       layout before the regions were reordered.
    * - R14
      - A code that moves only VC cannot span the trim without dropping the
        triode below 0.2 V of overdrive at ss_cold.

@@ -182,12 +182,11 @@ corner. The boost stays for the larger tails that the offset study may ask for.
 Figures
 -------
 
-Each figure below is from ``signoff sim signoff/gm_cell.toml dc --samples 0
---at code=0,8,15`` at every corner on the work tree of commit b5be4e1, on the
-extracted gm_cell (parasitics rc), at the corner's own supply, except the
-supply current, which is held at 1.8 V. The figures that are sign-off rows are
-identical in the run of ``.ci/run`` on a clean clone of b5be4e1. The rows are at
-CODE 8 unless they name another code, and range_at_end is 0 in every run.
+Each figure below is from the run of ``.ci/run`` on a clean clone of d035a56
+(build/signoff/gm_cell/spec), on the extracted gm_cell (parasitics rc), at the
+corner's own supply, except the supply current, which is held at 1.8 V. The
+figures are at the reset code (CODE 8) unless they name another code, and
+range_at_end is 0 in every run.
 
 .. list-table::
    :header-rows: 1
@@ -199,107 +198,275 @@ CODE 8 unless they name another code, and range_at_end is 0 in every run.
      - ff_cold
      - ff_hot
    * - gm_center_uS (60 to 90)
+     - 75.8
+     - 79.7
+     - 71.3
+     - 82.8
      - 73.2
-     - 76.8
-     - 65.4
-     - 79.8
-     - 69.2
    * - range_vpp (at least 0.5)
-     - 0.783
-     - 0.742
-     - 0.874
-     - 0.786
-     - 0.850
+     - 0.707
+     - 0.627
+     - 0.689
+     - 0.694
+     - 0.752
+   * - thd_0p5_db (at most -50)
+     - -52.2
+     - -49.3
+     - -52.0
+     - -49.0
+     - -53.5
+   * - hd3_0p5_db
+     - -52.9
+     - -51.6
+     - -52.2
+     - -52.0
+     - -54.1
+   * - vc_2f_0p5_mV
+     - 0.040
+     - 0.037
+     - 0.017
+     - 0.065
+     - 0.043
+   * - hd3_vc_0p5_db
+     - -91.7
+     - -90.5
+     - -101.2
+     - -83.6
+     - -91.1
    * - idd_uA at 1.8 V (at most 180)
-     - 105.6
-     - 101.8
-     - 107.0
-     - 103.3
-     - 108.3
+     - 119.8
+     - 119.8
+     - 122.1
+     - 116.7
+     - 120.2
    * - vout_cm_V (0.85 to 0.95)
      - 0.898
-     - 0.897
+     - 0.898
      - 0.897
      - 0.899
      - 0.898
    * - rout_kohm
-     - 1091
-     - 984
-     - 960
-     - 1122
-     - 1163
+     - 1093
+     - 992
+     - 952
+     - 1111
+     - 1144
    * - tail_dI_pct
-     - 2.66
-     - 4.52
-     - 2.42
-     - 3.26
-     - 1.99
-   * - offset_mV
-     - -0.0033
-     - -0.0038
-     - -0.0043
-     - -0.0026
-     - -0.0026
-   * - viref_pd_V (0 to 1.62)
-     - 0.670
-     - 1.481
-     - 0.686
-     - 0.685
-     - 0.607
+     - 2.54
+     - 4.16
+     - 2.24
+     - 3.10
+     - 1.91
+   * - vc_V
+     - 1.313
+     - 1.238
+     - 1.469
+     - 1.194
+     - 1.360
+   * - vr_mV
+     - 166
+     - 152
+     - 168
+     - 163
+     - 177
+   * - replica_error_mV
+     - -1.1
+     - -3.4
+     - 1.4
+     - -2.5
+     - 1.8
+   * - buffer_gate_V
+     - 0.557
+     - 0.306
+     - 0.783
+     - 0.373
+     - 0.761
+   * - buffer_drain_V
+     - 0.711
+     - 0.936
+     - 1.024
+     - 0.480
+     - 0.468
    * - gm_center_uS at CODE 0
-     - 41.6
-     - 42.0
-     - 39.4
-     - 41.9
-     - 40.0
+     - 57.9
+     - 61.8
+     - 54.7
+     - 64.7
+     - 55.7
    * - range_vpp at CODE 0 (at least 0.5)
-     - 0.219
-     - 0.215
-     - 0.800
-     - 0.145
-     - 0.212
+     - 0.759
+     - 0.651
+     - 0.730
+     - 0.722
+     - 0.825
+   * - thd_0p5_db at CODE 0 (at most -50)
+     - -48.4
+     - -46.3
+     - -49.9
+     - -45.5
+     - -49.0
+   * - hd3_0p5_db at CODE 0
+     - -49.0
+     - -48.4
+     - -50.1
+     - -48.4
+     - -49.5
+   * - vc_2f_0p5_mV at CODE 0
+     - 0.065
+     - 0.035
+     - 0.032
+     - 0.098
+     - 0.074
    * - tail_dI_pct at CODE 0
-     - 2.08
-     - 3.01
-     - 1.78
-     - 2.66
-     - 1.67
+     - 2.25
+     - 3.40
+     - 1.96
+     - 2.76
+     - 1.76
+   * - vc_V at CODE 0
+     - 1.242
+     - 1.188
+     - 1.359
+     - 1.155
+     - 1.277
+   * - replica_error_mV at CODE 0
+     - -1.7
+     - -4.1
+     - -0.3
+     - -2.9
+     - 0.1
+   * - buffer_gate_V at CODE 0
+     - 0.472
+     - 0.246
+     - 0.647
+     - 0.327
+     - 0.660
+   * - buffer_drain_V at CODE 0
+     - 0.639
+     - 0.886
+     - 0.884
+     - 0.441
+     - 0.384
    * - gm_center_uS at CODE 15
-     - 94.2
-     - 100.3
-     - 80.0
-     - 106.1
-     - 88.6
+     - 91.3
+     - 95.2
+     - 84.2
+     - 99.0
+     - 87.3
    * - range_vpp at CODE 15 (at least 0.5)
-     - 1.006
-     - 0.956
-     - 1.318
-     - 0.895
-     - 1.033
+     - 0.687
+     - 0.630
+     - 0.718
+     - 0.680
+     - 0.730
+   * - thd_0p5_db at CODE 15 (at most -50)
+     - -51.9
+     - -50.6
+     - -53.0
+     - -49.8
+     - -53.0
+   * - hd3_0p5_db at CODE 15
+     - -52.4
+     - -52.3
+     - -53.1
+     - -51.7
+     - -53.4
+   * - vc_2f_0p5_mV at CODE 15
+     - 0.024
+     - 0.045
+     - 0.008
+     - 0.052
+     - 0.023
    * - tail_dI_pct at CODE 15
-     - 3.77
-     - 7.26
-     - 3.69
-     - 4.41
-     - 2.60
+     - 2.89
+     - 5.06
+     - 2.62
+     - 3.51
+     - 2.11
+   * - vc_V at CODE 15
+     - 1.382
+     - 1.287
+     - 1.561
+     - 1.232
+     - 1.434
+   * - replica_error_mV at CODE 15
+     - -0.4
+     - -2.9
+     - 5.8
+     - -2.2
+     - 5.6
+   * - buffer_gate_V at CODE 15
+     - 0.640
+     - 0.364
+     - 0.903
+     - 0.418
+     - 0.849
+   * - buffer_drain_V at CODE 15
+     - 0.780
+     - 0.985
+     - 1.337
+     - 0.518
+     - 0.542
+   * - hd3_0p8_db (stretch, at most -69)
+     - -41.6
+     - -38.9
+     - -42.1
+     - -39.6
+     - -43.0
+   * - t_wake_us, worst code (at most 2)
+     - 1.369
+     - 1.191
+     - 1.526
+     - 1.027
+     - 1.169
+   * - idd_pd_nA (stretch, at most 100)
+     - 1.6
+     - 1.1
+     - 2.4
+     - 1.5
+     - 64.2
+   * - fu_reach_pct (at most 2)
+     - 0.96
+     - 4.43
+     - 15.54
+     - 0.40
+     - 0.57
+   * - fu_reach_code
+     - 14
+     - 15
+     - 15
+     - 7
+     - 12
+   * - fu_step_pct (at most 4)
+     - 3.88
+     - 3.59
+     - 3.87
+     - 3.48
+     - 3.96
+   * - fu_monotonic (1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
 
-Over the 40 fixed-seed mismatch samples at tt (the same CI run), vout_cm_V
-lies between 0.892 and 0.905 V, gm_center_uS between 68.5 and 77.6 uA/V
-(sigma 2.3) and range_vpp between 0.716 and 0.872 Vpp, so those rows hold. The
-input-referred offset, -Iout(0) / Gm(0), spreads from -6.2 to 7.2 mV (sigma
-3.4 mV), and 6 samples miss the project's bound of +-5 mV, which moves the
-+-0.25 V window by 2 % of its half-width. Which devices cause the spread is
-not measured here. It is attributed in the sizer's offset study, which comes
-with the second part of the sizer.
-The integrator's DC gain, Gm times rout, is about 80 at tt. The tails move by
-2 to 4.5 % over Vid = +-0.4 V at CODE 8, and by up to 7.3 % at ss_cold and
-CODE 15.
+Over the 40 fixed-seed mismatch samples at tt (the same run), vout_cm_V lies
+between 0.888 and 0.903 V, gm_center_uS between 69.6 and 85.4 uA/V
+(sigma 3.9) and range_vpp between 0.607 and 0.869 Vpp, so those rows hold.
+The input-referred offset spreads from -11.5 to 8.4 mV (sigma 4.0 mV), and
+7 samples miss the project's bound of +-5 mV. Which devices cause the spread is
+attributed in the sizer's offset study, which comes with the second part of
+the sizer. Gm under mismatch spreads about twice as far as on the first cell
+(sigma 2.3 uA/V), because the replica current, its reference and the loop
+amplifier's offset all move the triode conductance. Four times the gate area
+for the amplifier and the reference took sigma from 5.7 to 4.2 uA/V in 20
+schematic samples at the same currents (scratch runs).
+The integrator's DC gain, Gm times rout, is about 83 at tt. The tails move by
+1.9 to 4.2 % over Vid = +-0.4 V at CODE 8, and by up to 5.1 % at ss_cold and
+CODE 15. On the first cell the range at CODE 0 was a fragile figure, with the
+5 % crossing on a slope of 0.25 to 0.6 per volt of Vid; on this cell CODE 0
+keeps 0.65 to 0.82 Vpp.
 
-At CODE 0 the range is a fragile figure. Gm has its minimum at Vid = 0 and
-rises by 6 % (tt) to 10 % (ff_cold) towards Vid = +-0.2 V, so the 5 % crossing
-lies on a shallow slope of 0.25 to 0.6 per volt of Vid, and a change of 0.05 %
-in Gm(0) moves the range by 1 to 2 %. On the schematic, windows of +-6 mV and
-+-30 mV give CODE 0 ranges 1.8 % apart at tt.
 
 Bench
 -----
@@ -710,15 +877,16 @@ that the thd bench's fundamental gives against the dc bench's 73.3 uA/V
 (tests/tunebench.test). The tests run ngspice without sign-off's
 ``ngbehavior=hsa``, under which the same deck reads fu 0.2 % higher (9.207 MHz).
 
-The figures below are from the tune deck of sign-off on the extracted cell of
-commit c48702f at every corner (scratch runs of the sign-off deck, which the CI
-run of that commit repeats). One step adds one unit to 24 fixed ones, so the
-steps run from about 3.5 to 4.0 % at CODE 0 down to about 2.5 % at CODE 15.
-fu at the reset code spreads from 7.02 MHz (ss_hot) to 9.95 MHz (ff_cold). At tt
+The figures below are from the tune deck of the run of ``.ci/run`` on a clean
+clone of d035a56 on the extracted cell, at every corner; the project's CI run
+of the same commit printed the same reach figures. One step adds one unit to
+24 fixed ones, so the steps run from about 3.5 to 4.0 % at CODE 0 down to about
+2.5 % at CODE 15, and the largest, 3.96 % at ff_hot, keeps 0.04 % of margin.
+fu at the reset code spreads from 7.02 MHz (ss_hot) to 10.05 MHz (ff_cold). At tt
 it is 18 % below Gm(0) / (2 pi x 1.2 pF) with the dc bench's Gm(0) of 75.8 uA/V,
 because the device and wiring capacitance on the outputs adds to the MIM and Gm
-rolls off a little at 8 MHz, so every corner sits low, and ss_hot and ss_cold
-run out of code. Raising the
+rolls off a little at 8 MHz, so every corner but ff_cold sits low at the reset
+code, and ss_hot and ss_cold run out of code. Raising the
 current for ss_hot would run VC into the supply there at CODE 15, so the
 choice of F, the reset code and the triode overdrive is left to the sizer.
 
@@ -733,52 +901,52 @@ choice of F, the reset code and the triode overdrive is left to the sizer.
      - ff_hot
    * - fu at CODE 0 (MHz)
      - 6.32
-     - 6.12
-     - 5.34
-     - 7.75
-     - 6.72
+     - 6.10
+     - 5.39
+     - 7.85
+     - 6.75
    * - fu at CODE 4 (MHz)
      - 7.29
-     - 7.00
-     - 6.18
-     - 8.84
-     - 7.76
+     - 6.97
+     - 6.22
+     - 8.94
+     - 7.82
    * - fu at CODE 8 (MHz)
      - 8.27
-     - 7.88
+     - 7.85
      - 7.02
-     - 9.95
-     - 8.76
+     - 10.05
+     - 8.86
    * - fu at CODE 12 (MHz)
      - 9.24
-     - 8.76
-     - 7.83
-     - 11.06
-     - 9.68
+     - 8.73
+     - 7.78
+     - 11.17
+     - 9.87
    * - fu at CODE 15 (MHz)
      - 9.96
-     - 9.43
-     - 8.42
-     - 11.89
-     - 10.27
+     - 9.38
+     - 8.29
+     - 12.01
+     - 10.57
    * - fu_reach_pct (at most 2)
      - 0.96
-     - 3.95
-     - 14.18
-     - 1.35
-     - 0.70
+     - 4.43
+     - 15.54
+     - 0.40
+     - 0.57
    * - nearest code
      - 14
      - 15
      - 15
-     - 8
-     - 13
+     - 7
+     - 12
    * - fu_step_pct (at most 4)
      - 3.88
-     - 3.53
-     - 4.01
-     - 3.50
-     - 3.94
+     - 3.59
+     - 3.87
+     - 3.48
+     - 3.96
    * - fu_monotonic
      - 1
      - 1

@@ -13,7 +13,7 @@ On a fresh machine with the tools listed below and PDK_ROOT pointing at the fold
 
 A failing test that is listed as laura:miss:NAME in signoff/pending is a known miss. It is counted and printed but does not fail `make test`, and once it passes the run fails until its row is removed.
 
-`make` stops at once, naming PDK_ROOT, when that variable is unset. The sign-off runs JOBS simulations at a time, every core by default (`make JOBS=2`), and `make test` runs that many test files side by side, each in its own folder under build/tests. The whole of `.ci/run` took 2151 s (36 minutes) pinned to two cores of this workstation with nothing else running, in a clean-clone run of 9335e64, against 3469 s for 10166eb before the benches were cut down for CI time, and 642 s on all eight cores in a clean-clone run of f15b58a. Of the 2151 s, `make test` took about 200 s, the sign-off's simulations 1898 s and the fault entry 36 s. The dc, thd, wake and rewake benches now take shorter sweeps, windows and runs, each checked on the extracted netlists of the CI build of 10166eb (doc/gm_cell.rst gives the moves of every figure), and the two-tone run starts first so that it no longer runs alone at the end. The project's CI run of 9e5c74e took 1397 s. The second cell's extracted netlist is larger and simulates more slowly, and `.ci/run` of c48702f pinned to two cores was still running after 61 minutes, so the two-core budget is not met by the present cell (see the design review, R12). `make build` stops after the layouts, and `make lock` copies the locked limits of the specification into signoff/ when they change. The tests need ngspice and PDK_ROOT too, because some of them simulate the schematic and run Magic.
+`make` stops at once, naming PDK_ROOT, when that variable is unset. The sign-off runs JOBS simulations at a time, every core by default (`make JOBS=2`), and `make test` runs that many test files side by side, each in its own folder under build/tests. The whole of `.ci/run` took 2151 s (36 minutes) pinned to two cores of this workstation with nothing else running, in a clean-clone run of 9335e64, against 3469 s for 10166eb before the benches were cut down for CI time, and 642 s on all eight cores in a clean-clone run of f15b58a. Of the 2151 s, `make test` took about 200 s, the sign-off's simulations 1898 s and the fault entry 36 s. The dc, thd, wake and rewake benches now take shorter sweeps, windows and runs, each checked on the extracted netlists of the CI build of 10166eb (doc/gm_cell.rst gives the moves of every figure), and the two-tone run starts first so that it no longer runs alone at the end. The project's CI run of 9e5c74e took 1397 s. The second cell's extracted netlist is larger and simulates more slowly, and `.ci/run` of c48702f pinned to two cores here was still running after 61 minutes, while the project's CI run of d035a56, the same cell, took 1787 s (see the design review, R12). `make build` stops after the layouts, and `make lock` copies the locked limits of the specification into signoff/ when they change. The tests need ngspice and PDK_ROOT too, because some of them simulate the schematic and run Magic.
 
 The cell is changed by editing designs/gm_cell.sizes, a dict of device groups (w of one finger in um, l, nf, and whole numbers of units or series devices). The reader refuses a key or field given twice, a number that is not plain decimal (010, 0x5) and an unknown name, each with its line. Then `make views` writes the netlists in cells/ and the benches in benches/ again, and they are committed together with the sizes.
 
