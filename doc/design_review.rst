@@ -267,8 +267,9 @@ circuit answers (R18 and R19 belong to the sizer).
        is met. Some code lies within 2 % of 9.81 MHz at tt, ff_cold and
        ff_hot, but CODE 15 is 4.43 % short at ss_cold and 15.5 % short at
        ss_hot, which stays pending with its figures (doc/gm_cell.rst,
-       tuning). The scratch runs of c48702f had read 4.006 % at ss_hot on a
-       layout before the regions were reordered.
+       tuning). Scratch runs of the tune deck on c48702f had read 4.006 % at
+       ss_hot, but they left out the corner's supply line and ran every
+       corner but tt at 1.8 V.
    * - R14
      - A code that moves only VC cannot span the trim without dropping the
        triode below 0.2 V of overdrive at ss_cold.
