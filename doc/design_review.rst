@@ -278,12 +278,11 @@ circuit answers (R18 and R19 belong to the sizer).
        rows run at the lowest, reset and highest codes.
      - The rows linear_range_codes and thd_0p5_codes run at CODE 0 and 15
        beside the locked rows at the reset code, at every corner.
-       On the extracted cell (CI run of f564b9b, whose DC bias is that of
-       c48702f) the range is 0.627 to 0.825 Vpp over the corners and the
-       three codes, so linear_range_codes is met. THD at 0.5 Vpp still
-       misses -50 dB at the cold corners, worst at ss_cold CODE 0 (-43.3 dB
-       in that run, before the loop capacitor was doubled), and stays pending
-       as gm_cell:spec:thd_0p5 and thd_0p5_codes.
+       On the extracted cell (CI run of d035a56) the range is 0.627 to
+       0.825 Vpp over the corners and the three codes, so
+       linear_range_codes is met. THD at 0.5 Vpp still misses -50 dB at the
+       cold corners and at CODE 0, worst at ff_cold CODE 0 (-45.5 dB), and
+       stays pending as gm_cell:spec:thd_0p5 and thd_0p5_codes.
    * - R15
      - An NMOS buffer on VC has no room under a 1.62 V supply, and the
        ripple budget needs 6 to 10 uA, not a few.
@@ -294,13 +293,14 @@ circuit answers (R18 and R19 belong to the sizer).
      - The dc bench prints the buffer's gate voltage, its drain room, VC and
        the loop's error at every corner and code, and the thd bench prints
        the ripple on VC at 2f with the HD3 it predicts.
-       On the extracted cell (CI run of f564b9b) BUF_IN sits at 0.246 V at
+       On the extracted cell (CI run of d035a56) BUF_IN sits at 0.246 V at
        ss_cold CODE 0, its lowest, and at 0.903 V at ss_hot CODE 15, where VC
        is 1.561 V on the 1.62 V supply and the loop's error rises to 5.8 mV
        of its 172 mV reference (5.6 mV at ff_hot CODE 15). The input device
        keeps 0.38 to 1.34 V between VC and BUF_FB. The ripple on VC at 2f is
-       0.009 to 0.073 mV over the corners and codes (2 to 6 mV on the first
-       cell), and the HD3 it predicts is -82.7 dB or lower.
+       0.008 to 0.098 mV over the corners and codes (2 to 6 mV on the first
+       cell), and the HD3 it predicts is -77.7 dB or lower, highest at
+       ff_cold CODE 0.
    * - R16
      - The wake band of 2 % is 50 to 75 uV of output, below what the default
        RELTOL resolves on a 0.9 V node.

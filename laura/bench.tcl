@@ -599,9 +599,9 @@ echo "vod_at_wake_V = $&vod_at_wake_V"
 # equals |Vid|, at each code in turn. At 40 points a decade from 4 to 25 MHz the
 # crossing lies within 0.04 % of that of 100 points a decade over 2 to 40 MHz (every
 # code at tt, ss_hot and ff_cold on the schematic), and 100 points lie within 0.01 %
-# of a 1000-point sweep. fu spans 5.39 to 12.01 MHz on the extracted cell (CI run of d035a56). No resistor is
-# placed across the outputs, because the operating point converges on the cell's own
-# output resistance. A 10 MOhm resistor there moved fu by 0.006 % at tt. Each fu is
+# of a 1000-point sweep. fu spans 5.39 to 12.01 MHz on the extracted cell (CI run of
+# d035a56). No resistor is placed across the outputs, because the operating point
+# converges on the cell's own output resistance. A 10 MOhm resistor there moved fu by 0.006 % at tt. Each fu is
 # printed and also written to tune_fu.txt for the post-processing. A failed measure
 # leaves its line there without a value.
 proc laura::bench::tune {sizes source {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
